@@ -4,15 +4,15 @@ SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG      := signoff/flash_adc.toml
-CELLS       := adc_slice sr_latch clock_gen
+CELLS       := adc_slice sr_latch clock_gen bias_gen
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 ENCODER_VVP := build/encoder/adc_encoder_cosim.vvp
 
-.PHONY: all build netlist encoder sim test unit signoff clean
+.PHONY: all build netlist encoder layout sim test unit signoff crossings clean
 
 all: build
 
-build: netlist encoder
+build: netlist encoder layout
 
 netlist: $(NETLISTS)
 
@@ -22,6 +22,22 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "netlist of $* is missing"; exit 1; }
+
+# LAYOUT
+# Magic goes on past an error in its script, so the old GDS is removed first and a
+# missing one fails the rule.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/adc_slice.gds doc/adc_slice_layout.png
+
+build/layout/adc_slice.gds: layout/adc_slice.tcl build/xschem/adc_slice.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/adc_slice.tcl > build/layout/adc_slice.log 2>&1
+	@test -s $@ || { tail -20 build/layout/adc_slice.log; echo "layout of adc_slice is missing"; exit 1; }
+
+doc/adc_slice_layout.png: build/layout/adc_slice.gds layout/adc_slice_png.py
+	klayout -zz -r layout/adc_slice_png.py
 
 encoder: $(ENCODER_VVP)
 
@@ -57,6 +73,10 @@ test: build unit signoff
 sim: build
 	signoff sim $(CONFIG) adc_ramp --corner tt
 	@cat build/signoff/flash_adc.sim.adc_ramp/spec/adc_ramp/tt/ramp_codes.txt
+
+# Block benches at the crossings of the operating ranges, recorded in doc/crossings.rst
+crossings: netlist
+	tclsh sweeps/crossings.tcl doc/crossings.rst
 
 clean:
 	rm -rf build

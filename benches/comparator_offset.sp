@@ -23,22 +23,41 @@ Rinn inns vinn 25
 .param tper=3.333n tr=50p
 Vclk clks 0 PULSE(0 {vdd} 0.5n {tr} {tr} {tper/2-tr} {tper})
 Rclk clks clk 50
-Xclock clk phi1 phi1b phi2 phi2b phi7b phi8b vdda vssa clock_gen
+Xclock clk vinp vinn phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vdda vssa clock_gen
+Xbias vbn vdda vssa bias_gen
 
 * SLICE AND LATCH
-Xslice vinp vinn refp refn rlo rhi phi1 phi1b phi2 phi2b phi7b phi8b outp outn vdda vssa adc_slice
+Xslice vinp vinn refp refn rlo rhi phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp outn vdda vssa adc_slice
 Xlatch outp outn q qb vdda vssa sr_latch
+
+* ARRAY LOAD
+* The other 62 slices load the clock lines, the bias line and the input lines. They share one
+* mismatch draw, which does not matter for a load.
+Rtapl tapsrc tapl 2.6
+Xload vinp vinn tapl tapl tapl tapl phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outpl outnl vdda vssa adc_slice m=62
+Xwire1 phi1x 0 cparasitic C=300f
+Xwire2 phi1b 0 cparasitic C=300f
+Xwire3 phi2xp 0 cparasitic C=300f
+Xwire4 phi2xn 0 cparasitic C=300f
+Xwire5 phi2b 0 cparasitic C=300f
+Xwire6 phi7b 0 cparasitic C=300f
+Xwire7 phi8b 0 cparasitic C=300f
+Xwire8 vinp 0 cparasitic C=300f
+Xwire9 vinn 0 cparasitic C=300f
 
 * SEARCH
 * The decision is the sign of Y-X at the end of the second comparison, so that an input
 * too close to resolve in time still counts on its own side rather than leaving the latch
-* on the first decision. The search halves a +/-25 mV window 10 times (50 uV), and
+* on the first decision. The search halves a +/-10 mV window 8 times (78 uV), and
 * offset_mv is the differential input at which the decision flips. offset_open_mv is the
-* gate difference that a settled autozero stores (the operating point at 0.4 ns), referred
-* to the input through alpha, so it is the offset that the slice would show with its
-* zeroing held off. alpha is the change of the gate difference over that of P-Q from just
+* gate difference that the second autozero stores (20 ps before PHI1X falls, the mean of the
+* +20 and -20 mV runs), referred to the input through alpha, so it is the offset that the
+* slice would show with its zeroing held off. The first autozero starts from the operating
+* point, where the booster has not lifted PHI1X yet. alpha is the change of the gate difference over that of P-Q from just
 * before PHI1 falls again to 250 ps after PHI2 rises again, differenced between inputs
 * of +20 and -20 mV.
+.csparam vdd={vdd}
+
 .control
 set noaskquit
 let offset_mv = 0
@@ -49,14 +68,14 @@ let gate_rise = 0
 let plate_rise = 0
 let probe = 0
 let held = 0
-let lo = -0.025
-let hi = 0.025
+let lo = -0.010
+let hi = 0.010
 let step = 0
-while step < 10
+while step < 8
   let mid = (lo + hi) / 2
   alterparam vdiff = $&mid
   reset
-  tran 5p 5.5n
+  tran 20p 5.5n
   let lead = v(xslice.y) - v(xslice.x)
   meas tran decision find lead at=5.45n
   if decision > 0
@@ -70,42 +89,43 @@ let offset_mv = 1000 * (lo + hi) / 2
 
 alterparam vdiff = 0.02
 reset
-tran 5p 4.7n
+tran 20p 4.7n
 let gate = v(xslice.g1) - v(xslice.g2)
 let plate = v(xslice.p) - v(xslice.q)
-meas tran gate_stored find gate at=0.4n
-meas tran phi1_fall when v(phi1)=0.5 fall=2
+meas tran phi1_fall when v(phi1x)={vdd/2} fall=1 td=3n
 let held = phi1_fall - 20p
 meas tran gate_held find gate at=$&held
-meas tran phi2_rise when v(phi2)=0.5 rise=2
+meas tran phi2_rise when v(phi2xp)={vdd/2} rise=1 td=3n
 let probe = phi2_rise + 250p
 meas tran gate_up find gate at=$&probe
 meas tran plate_held find plate at=$&held
 meas tran plate_up find plate at=$&probe
-let stored = gate_stored
+let stored = gate_held
 let gate_rise = gate_up - gate_held
 let plate_rise = plate_up - plate_held
 alterparam vdiff = -0.02
 reset
-tran 5p 4.7n
+tran 20p 4.7n
 let gate = v(xslice.g1) - v(xslice.g2)
 let plate = v(xslice.p) - v(xslice.q)
-meas tran phi1_fall when v(phi1)=0.5 fall=2
+meas tran phi1_fall when v(phi1x)={vdd/2} fall=1 td=3n
 let held = phi1_fall - 20p
 meas tran gate_held find gate at=$&held
-meas tran phi2_rise when v(phi2)=0.5 rise=2
+meas tran phi2_rise when v(phi2xp)={vdd/2} rise=1 td=3n
 let probe = phi2_rise + 250p
 meas tran gate_down find gate at=$&probe
 meas tran plate_held find plate at=$&held
 meas tran plate_down find plate at=$&probe
+let stored = (stored + gate_held) / 2
 let alpha = (gate_rise - gate_down + gate_held) / (plate_rise - plate_down + plate_held)
 let offset_open_mv = 1000 * stored / alpha
 * A search that ends on the window edge found no flip, so it must not pass.
-if (lo > -0.0249) & (hi < 0.0249)
+if (lo > -0.0099) & (hi < 0.0099)
   print offset_mv
 else
   echo offset_mv = failed
 end
-print offset_open_mv alpha
+print offset_open_mv
+print alpha
 .endc
 .end

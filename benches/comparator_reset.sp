@@ -2,7 +2,6 @@
 
 * SUPPLIES AND TAPS
 Vdda vdda 0 {vdd}
-Vddl vddl 0 {vdd}
 Vssa vssa 0 0
 Vcm vcmsrc 0 {vcm}
 Rinp vcmsrc vinp 25
@@ -15,21 +14,33 @@ Rrhi vcmsrc rhi 25
 * PHASES
 * Autozero with S7 closed until 11 ns. PHI1 then falls so that the gates hold their
 * autozero level, and S7 opens at 38 ns for the regeneration time constant.
-.param tr=50p
-Vphi1 phi1s 0 PWL(0 {vdd} 11n {vdd} {11n+tr} 0)
+* PHI1X stands at the boosted level of the autozero line.
+.param tr=50p boost={1.45*vdd}
+Vphi1x phi1xs 0 PWL(0 {boost} 11n {boost} {11n+tr} 0)
 Vphi1b phi1bs 0 PWL(0 0 11n 0 {11n+tr} {vdd})
 Vphi7b phi7bs 0 PWL(0 {vdd} 38n {vdd} {38n+tr} 0)
-Rphi1 phi1s phi1 100
+Rphi1x phi1xs phi1x 100
 Rphi1b phi1bs phi1b 100
 Rphi7b phi7bs phi7b 100
-Rphi2 vssa phi2 100
+Rphi2xp vssa phi2xp 100
+Rphi2xn vssa phi2xn 100
 Rphi2b vdda phi2b 100
 Rphi8b vssa phi8b 100
 
+* BIAS
+* The reference and diode of bias_gen, copied device by device so that the slice is the only
+* cell of this bench and the drawn slice can be judged alone. tests/comparator_reset.test
+* checks the copy against cells/bias_gen.sch. They have their own supply.
+Vddb vddb 0 {vdd}
+XRREF vddb vbn vssa rppd w=0.5e-6 l=76e-6 m=1 b=0
+XMB vbn vbn vssa vssa sg13_lv_nmos w=4.8u l=0.5u ng=1 m=1
+XCDEC vbn vssa cap_cmim w=20e-6 l=20e-6 m=1
+
 * DEVICE UNDER TEST
-Xslice vinp vinn refp refn rlo rhi phi1 phi1b phi2 phi2b phi7b phi8b outp outn vdda vssa adc_slice
-* The latch has its own supply, so that idd_ua is the slice's alone.
-Xlatch outp outn q qb vddl vssa sr_latch
+Xslice vinp vinn refp refn rlo rhi phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp outn vdda vssa adc_slice
+* latch inputs
+Xloadp outp vssa cparasitic C=2f
+Xloadn outn vssa cparasitic C=2f
 
 * TEST CURRENT
 * A differential current into X and out of Y. The difference of the two settled X-Y

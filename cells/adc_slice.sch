@@ -10,241 +10,177 @@ C {ipin.sym} -400 -720 0 0 {name=p2 lab=REFP}
 C {ipin.sym} -400 -680 0 0 {name=p3 lab=REFN}
 C {iopin.sym} -400 -640 0 0 {name=p4 lab=RLO}
 C {iopin.sym} -400 -600 0 0 {name=p5 lab=RHI}
-C {ipin.sym} -400 -560 0 0 {name=p6 lab=PHI1}
+C {ipin.sym} -400 -560 0 0 {name=p6 lab=PHI1X}
 C {ipin.sym} -400 -520 0 0 {name=p7 lab=PHI1B}
-C {ipin.sym} -400 -480 0 0 {name=p8 lab=PHI2}
-C {ipin.sym} -400 -440 0 0 {name=p9 lab=PHI2B}
-C {ipin.sym} -400 -400 0 0 {name=p10 lab=PHI7B}
-C {ipin.sym} -400 -360 0 0 {name=p11 lab=PHI8B}
-C {opin.sym} -400 -320 0 0 {name=p12 lab=OUTP}
-C {opin.sym} -400 -280 0 0 {name=p13 lab=OUTN}
-C {iopin.sym} -400 -240 0 0 {name=p14 lab=VDDA}
-C {iopin.sym} -400 -200 0 0 {name=p15 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=S1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} -400 -480 0 0 {name=p8 lab=PHI2XP}
+C {ipin.sym} -400 -440 0 0 {name=p9 lab=PHI2XN}
+C {ipin.sym} -400 -400 0 0 {name=p10 lab=PHI2B}
+C {ipin.sym} -400 -360 0 0 {name=p11 lab=PHI7B}
+C {ipin.sym} -400 -320 0 0 {name=p12 lab=PHI8B}
+C {ipin.sym} -400 -280 0 0 {name=p13 lab=VBN}
+C {opin.sym} -400 -240 0 0 {name=p14 lab=OUTP}
+C {opin.sym} -400 -200 0 0 {name=p15 lab=OUTN}
+C {iopin.sym} -400 -160 0 0 {name=p16 lab=VDDA}
+C {iopin.sym} -400 -120 0 0 {name=p17 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=S1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VINP}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PHI2}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PHI2XP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-T {S1 kept small for the input line time constant} -60 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=S1P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=VINP}
-C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=PHI2B}
-C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=P}
-C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {S1 p half, twice the n width} 260 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=S2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=VINN}
-C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=PHI2}
-C {lab_pin.sym} 660 30 0 1 {name=l11 sig_type=std_logic lab=Q}
+T {S1 bootstrapped from VINP, nearly constant Vgs keeps the track delay flat} -60 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=S2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=VINN}
+C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=PHI2XN}
+C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=VSSA}
+T {S2 as S1, from VINN} 260 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=S1D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=P}
+C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=PHI2B}
+C {lab_pin.sym} 660 30 0 1 {name=l11 sig_type=std_logic lab=P}
 C {lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=VSSA}
-T {S2 as S1} 580 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=S2P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=VINN}
+T {half of S1 against kickback} 580 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=S2D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 980 30 0 1 {name=l15 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=VDDA}
-T {S2 as S1} 900 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=S1ND l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=P}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=PHI2B}
+C {lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=VSSA}
+T {half of S2} 900 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=S3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=REFP}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=PHI1X}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=P}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=VSSA}
-T {half of S1 against kickback} 1220 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=S1PD l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=P}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=PHI2}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 sig_type=std_logic lab=P}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 sig_type=std_logic lab=VDDA}
-T {half of S1} 1540 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=S2ND l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -30 0 1 {name=l25 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=PHI2B}
-C {lab_pin.sym} 1940 30 0 1 {name=l27 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1940 0 0 1 {name=l28 sig_type=std_logic lab=VSSA}
-T {half of S2} 1860 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=S2PD l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 -30 0 1 {name=l29 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=PHI2}
-C {lab_pin.sym} 2260 30 0 1 {name=l31 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2260 0 0 1 {name=l32 sig_type=std_logic lab=VDDA}
-T {half of S2} 2180 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=S3N l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=REFP}
-C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 20 290 0 1 {name=l35 sig_type=std_logic lab=P}
-C {lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-T {S3 trades P settling in autozero against P-node load on the line} -60 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=S3P l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l37 sig_type=std_logic lab=REFP}
-C {lab_pin.sym} 300 260 0 0 {name=l38 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 340 290 0 1 {name=l39 sig_type=std_logic lab=P}
-C {lab_pin.sym} 340 260 0 1 {name=l40 sig_type=std_logic lab=VDDA}
-T {S3 p half} 260 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=S4N l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l41 sig_type=std_logic lab=REFN}
-C {lab_pin.sym} 620 260 0 0 {name=l42 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 660 290 0 1 {name=l43 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 660 260 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-T {S4 as S3} 580 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=S4P l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 1 {name=l45 sig_type=std_logic lab=REFN}
-C {lab_pin.sym} 940 260 0 0 {name=l46 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 980 290 0 1 {name=l47 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 980 260 0 1 {name=l48 sig_type=std_logic lab=VDDA}
-T {S4 as S3} 900 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 260 0 0 {name=C1 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 0 {name=l49 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1280 290 0 0 {name=l50 sig_type=std_logic lab=P}
-T {C1 60 fF for alpha and kT/C, bottom plate on P} 1220 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=C2 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 230 0 0 {name=l51 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1600 290 0 0 {name=l52 sig_type=std_logic lab=Q}
-T {C2 as C1} 1540 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 260 0 0 {name=M1 l=0.4u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 230 0 1 {name=l53 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1900 260 0 0 {name=l54 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1940 290 0 1 {name=l55 sig_type=std_logic lab=CS}
+T {S3 on the boosted line, P settles to the tap within autozero at slow_cold} 1220 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=S4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=REFN}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=PHI1X}
+C {lab_pin.sym} 1620 30 0 1 {name=l23 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1620 0 0 1 {name=l24 sig_type=std_logic lab=VSSA}
+T {S4 as S3} 1540 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 0 0 0 {name=C1 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 0 {name=l25 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 1920 30 0 0 {name=l26 sig_type=std_logic lab=P}
+T {C1 60 fF for alpha and kT/C, bottom plate on P} 1860 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 0 0 0 {name=C2 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 -30 0 0 {name=l27 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 2240 30 0 0 {name=l28 sig_type=std_logic lab=Q}
+T {C2 as C1} 2180 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=0.4u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l29 sig_type=std_logic lab=X}
+C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 20 290 0 1 {name=l31 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 20 260 0 1 {name=l32 sig_type=std_logic lab=VSSA}
+T {M1 4 um2 for offset, L 0.4 lowers Vth at ss cold} -60 320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=M2 l=0.4u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 230 0 1 {name=l33 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 300 260 0 0 {name=l34 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 340 290 0 1 {name=l35 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 340 260 0 1 {name=l36 sig_type=std_logic lab=VSSA}
+T {M2 as M1} 260 320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M5 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 230 0 1 {name=l37 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 620 260 0 0 {name=l38 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 660 290 0 1 {name=l39 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 660 260 0 1 {name=l40 sig_type=std_logic lab=VSSA}
+T {tail, five times the bias cell diode, wide so it drops little at slow_cold} 580 320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M3 l=0.2u w=5.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 230 0 1 {name=l41 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 940 260 0 0 {name=l42 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 980 290 0 1 {name=l43 sig_type=std_logic lab=X}
+C {lab_pin.sym} 980 260 0 1 {name=l44 sig_type=std_logic lab=VDDA}
+T {M3 sets the loop gain with S7, L 0.2 keeps X light for regeneration} 900 320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M4 l=0.2u w=5.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 230 0 1 {name=l45 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1260 260 0 0 {name=l46 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1300 290 0 1 {name=l47 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1300 260 0 1 {name=l48 sig_type=std_logic lab=VDDA}
+T {M4 as M3} 1220 320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=S5 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 230 0 1 {name=l49 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 1580 260 0 0 {name=l50 sig_type=std_logic lab=PHI1X}
+C {lab_pin.sym} 1620 290 0 1 {name=l51 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1620 260 0 1 {name=l52 sig_type=std_logic lab=VSSA}
+T {S5 on the boosted line clears the gate within autozero; short and narrow for little injection} 1540 320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 260 0 0 {name=S6 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 230 0 1 {name=l53 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1900 260 0 0 {name=l54 sig_type=std_logic lab=PHI1X}
+C {lab_pin.sym} 1940 290 0 1 {name=l55 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1940 260 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-T {M1 4 um2 for offset, L 0.4 lowers Vth at ss cold} 1860 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=M2 l=0.4u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 230 0 1 {name=l57 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2220 260 0 0 {name=l58 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 2260 290 0 1 {name=l59 sig_type=std_logic lab=CS}
+T {S6 as S5} 1860 320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=S5D l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 230 0 1 {name=l57 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 2220 260 0 0 {name=l58 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 2260 290 0 1 {name=l59 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 2260 260 0 1 {name=l60 sig_type=std_logic lab=VSSA}
-T {M2 as M1} 2180 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RS w=1e-6 l=3.6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 490 0 0 {name=l61 sig_type=std_logic lab=CS}
-C {lab_pin.sym} 0 550 0 0 {name=l62 sig_type=std_logic lab=VSSA}
-T {RS 1 kohm narrows the bias spread over corners, common mode only} -60 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M3 l=0.2u w=5.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 490 0 1 {name=l63 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 300 520 0 0 {name=l64 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 340 550 0 1 {name=l65 sig_type=std_logic lab=X}
-C {lab_pin.sym} 340 520 0 1 {name=l66 sig_type=std_logic lab=VDDA}
-T {M3 sets the bias with M1, L 0.2 keeps X light for regeneration} 260 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M4 l=0.2u w=5.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 490 0 1 {name=l67 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 620 520 0 0 {name=l68 sig_type=std_logic lab=X}
-C {lab_pin.sym} 660 550 0 1 {name=l69 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 660 520 0 1 {name=l70 sig_type=std_logic lab=VDDA}
-T {M4 as M3} 580 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=S5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 490 0 1 {name=l71 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 940 520 0 0 {name=l72 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 980 550 0 1 {name=l73 sig_type=std_logic lab=X}
-C {lab_pin.sym} 980 520 0 1 {name=l74 sig_type=std_logic lab=VSSA}
-T {S5 clears the last decision from the gate, L 0.5 limits injection} 900 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=S6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 490 0 1 {name=l75 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1260 520 0 0 {name=l76 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1300 550 0 1 {name=l77 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1300 520 0 1 {name=l78 sig_type=std_logic lab=VSSA}
-T {S6 as S5} 1220 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=S5D l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 490 0 1 {name=l79 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1580 520 0 0 {name=l80 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1620 550 0 1 {name=l81 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1620 520 0 1 {name=l82 sig_type=std_logic lab=VSSA}
-T {half of S5} 1540 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=S6D l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 490 0 1 {name=l83 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1900 520 0 0 {name=l84 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1940 550 0 1 {name=l85 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1940 520 0 1 {name=l86 sig_type=std_logic lab=VSSA}
-T {half of S6} 1860 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 520 0 0 {name=S7 l=0.3u w=1.04u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 490 0 1 {name=l87 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2220 520 0 0 {name=l88 sig_type=std_logic lab=PHI7B}
-C {lab_pin.sym} 2260 550 0 1 {name=l89 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2260 520 0 1 {name=l90 sig_type=std_logic lab=VSSA}
-T {S7 sees the Vgs of M3 so R7 tracks 1/gmP, loop gain 0.8 at tt} 2180 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=S8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l91 sig_type=std_logic lab=X}
-C {lab_pin.sym} -20 780 0 0 {name=l92 sig_type=std_logic lab=PHI8B}
-C {lab_pin.sym} 20 810 0 1 {name=l93 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 20 780 0 1 {name=l94 sig_type=std_logic lab=VSSA}
-T {S8 low resistance, holds X-Y while the line settles} -60 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=N1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 1 {name=l95 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 300 780 0 0 {name=l96 sig_type=std_logic lab=X}
-C {lab_pin.sym} 340 810 0 1 {name=l97 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 340 780 0 1 {name=l98 sig_type=std_logic lab=VDDA}
-T {N1 switches 55 mV or more above VDDA/2 at every corner} 260 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=N1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 750 0 1 {name=l99 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 620 780 0 0 {name=l100 sig_type=std_logic lab=X}
-C {lab_pin.sym} 660 810 0 1 {name=l101 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 660 780 0 1 {name=l102 sig_type=std_logic lab=VSSA}
-T {N1 weak pull-down for the high threshold} 580 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 780 0 0 {name=N2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 750 0 1 {name=l103 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 940 780 0 0 {name=l104 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 980 810 0 1 {name=l105 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 980 780 0 1 {name=l106 sig_type=std_logic lab=VDDA}
-T {N2 as N1} 900 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=N2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 750 0 1 {name=l107 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 1260 780 0 0 {name=l108 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1300 810 0 1 {name=l109 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1300 780 0 1 {name=l110 sig_type=std_logic lab=VSSA}
-T {N2 as N1} 1220 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=N3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 750 0 1 {name=l111 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1580 780 0 0 {name=l112 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1620 810 0 1 {name=l113 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1620 780 0 1 {name=l114 sig_type=std_logic lab=VDDA}
-T {N3 drives the latch input} 1540 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 780 0 0 {name=N3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 750 0 1 {name=l115 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1900 780 0 0 {name=l116 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1940 810 0 1 {name=l117 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1940 780 0 1 {name=l118 sig_type=std_logic lab=VSSA}
-T {N3 drives the latch input} 1860 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 780 0 0 {name=N4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 750 0 1 {name=l119 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2220 780 0 0 {name=l120 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 2260 810 0 1 {name=l121 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2260 780 0 1 {name=l122 sig_type=std_logic lab=VDDA}
-T {N4 as N3} 2180 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=N4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l123 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -20 1040 0 0 {name=l124 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 20 1070 0 1 {name=l125 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 20 1040 0 1 {name=l126 sig_type=std_logic lab=VSSA}
-T {N4 as N3} -60 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 320 1040 0 0 {name=RSEG w=20e-6 l=0.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 1010 0 0 {name=l127 sig_type=std_logic lab=RHI}
-C {lab_pin.sym} 320 1070 0 0 {name=l128 sig_type=std_logic lab=RLO}
-T {string segment 10 ohm, wide for matching} 260 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1040 0 0 {name=CWX model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 0 {name=l129 sig_type=std_logic lab=X}
-C {lab_pin.sym} 640 1070 0 0 {name=l130 sig_type=std_logic lab=VSSA}
-T {wire load} 580 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1040 0 0 {name=CWY model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 960 1010 0 0 {name=l131 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 960 1070 0 0 {name=l132 sig_type=std_logic lab=VSSA}
-T {wire load} 900 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1040 0 0 {name=CWP model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 0 {name=l133 sig_type=std_logic lab=P}
-C {lab_pin.sym} 1280 1070 0 0 {name=l134 sig_type=std_logic lab=VSSA}
-T {wire load} 1220 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1040 0 0 {name=CWQ model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1600 1010 0 0 {name=l135 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1600 1070 0 0 {name=l136 sig_type=std_logic lab=VSSA}
-T {wire load} 1540 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 1040 0 0 {name=CWG1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1920 1010 0 0 {name=l137 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1920 1070 0 0 {name=l138 sig_type=std_logic lab=VSSA}
-T {wire load} 1860 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 2240 1040 0 0 {name=CWG2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2240 1010 0 0 {name=l139 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 2240 1070 0 0 {name=l140 sig_type=std_logic lab=VSSA}
-T {wire load} 2180 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CWOP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l141 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1330 0 0 {name=l142 sig_type=std_logic lab=VSSA}
-T {wire load} -60 1360 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1300 0 0 {name=CWON model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 320 1270 0 0 {name=l143 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 320 1330 0 0 {name=l144 sig_type=std_logic lab=VSSA}
-T {wire load} 260 1360 0 0 0.16 0.16 {}
+T {on the plain phase, full width to match the boosted swing of S5} 2180 320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=S6D l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l61 sig_type=std_logic lab=G2}
+C {lab_pin.sym} -20 520 0 0 {name=l62 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 20 550 0 1 {name=l63 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 20 520 0 1 {name=l64 sig_type=std_logic lab=VSSA}
+T {as S5D} -60 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=S7 l=0.3u w=1.04u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 490 0 1 {name=l65 sig_type=std_logic lab=X}
+C {lab_pin.sym} 300 520 0 0 {name=l66 sig_type=std_logic lab=PHI7B}
+C {lab_pin.sym} 340 550 0 1 {name=l67 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 340 520 0 1 {name=l68 sig_type=std_logic lab=VSSA}
+T {S7 sees the Vgs of M3 so R7 tracks 1/gmP, loop gain 0.8 at tt} 260 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=S8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 490 0 1 {name=l69 sig_type=std_logic lab=X}
+C {lab_pin.sym} 620 520 0 0 {name=l70 sig_type=std_logic lab=PHI8B}
+C {lab_pin.sym} 660 550 0 1 {name=l71 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 660 520 0 1 {name=l72 sig_type=std_logic lab=VSSA}
+T {S8 low resistance, erases X-Y and holds it while the line settles} 580 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=N1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 490 0 1 {name=l73 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 940 520 0 0 {name=l74 sig_type=std_logic lab=X}
+C {lab_pin.sym} 980 550 0 1 {name=l75 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 980 520 0 1 {name=l76 sig_type=std_logic lab=VDDA}
+T {N1 switches 55 mV or more above VDDA/2 at every corner} 900 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=N1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 490 0 1 {name=l77 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1260 520 0 0 {name=l78 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1300 550 0 1 {name=l79 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1300 520 0 1 {name=l80 sig_type=std_logic lab=VSSA}
+T {N1 weak pull-down for the high threshold} 1220 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=N2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 490 0 1 {name=l81 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1580 520 0 0 {name=l82 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1620 550 0 1 {name=l83 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 1620 520 0 1 {name=l84 sig_type=std_logic lab=VDDA}
+T {N2 as N1} 1540 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=N2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 490 0 1 {name=l85 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 1900 520 0 0 {name=l86 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1940 550 0 1 {name=l87 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1940 520 0 1 {name=l88 sig_type=std_logic lab=VSSA}
+T {N2 as N1} 1860 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 520 0 0 {name=N3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 490 0 1 {name=l89 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2220 520 0 0 {name=l90 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 2260 550 0 1 {name=l91 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2260 520 0 1 {name=l92 sig_type=std_logic lab=VDDA}
+T {N3 drives the latch input} 2180 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=N3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l93 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} -20 780 0 0 {name=l94 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 20 810 0 1 {name=l95 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 780 0 1 {name=l96 sig_type=std_logic lab=VSSA}
+T {N3 drives the latch input} -60 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=N4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 750 0 1 {name=l97 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 300 780 0 0 {name=l98 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 340 810 0 1 {name=l99 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 340 780 0 1 {name=l100 sig_type=std_logic lab=VDDA}
+T {N4 as N3} 260 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=N4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 750 0 1 {name=l101 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 620 780 0 0 {name=l102 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 660 810 0 1 {name=l103 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 660 780 0 1 {name=l104 sig_type=std_logic lab=VSSA}
+T {N4 as N3} 580 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 960 780 0 0 {name=RSEG w=20e-6 l=0.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 750 0 0 {name=l105 sig_type=std_logic lab=RHI}
+C {lab_pin.sym} 960 810 0 0 {name=l106 sig_type=std_logic lab=RLO}
+T {string segment 10 ohm, wide for matching} 900 840 0 0 0.16 0.16 {}

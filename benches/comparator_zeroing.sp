@@ -1,0 +1,149 @@
+* comparator_zeroing: autozero of a known gate offset on M1 of adc_slice 32, by bisection
+
+* SUPPLIES AND TAPS
+* Slice 32 takes tap 32 on both sides, so its threshold is zero.
+Vdda vdda 0 {vdd}
+Vssa vssa 0 0
+Vtap tapsrc 0 {vcm}
+Rrefp tapsrc refp 160
+Rrefn tapsrc refn 160
+Rrlo tapsrc rlo 160
+Rrhi tapsrc rhi 160
+
+* INPUT
+.param vdiff=0
+Vinp inps 0 {vcm+vdiff/2}
+Vinn inns 0 {vcm-vdiff/2}
+Rinp inps vinp 25
+Rinn inns vinn 25
+
+* CLOCK
+* CLK is low at the operating point, so the slice starts from a settled autozero, and
+* rises at 0.5 ns and 3.833 ns. The second autozero is the one that counts.
+.param tper=3.333n tr=50p
+Vclk clks 0 PULSE(0 {vdd} 0.5n {tr} {tr} {tper/2-tr} {tper})
+Rclk clks clk 50
+Xclock clk vinp vinn phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vdda vssa clock_gen
+Xbias vbn vdda vssa bias_gen
+
+* SLICE AND LATCH
+Xslice vinp vinn refp refn rlo rhi phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp outn vdda vssa adc_slice
+Xlatch outp outn q qb vdda vssa sr_latch
+
+* ARRAY LOAD
+* The other 62 slices load the clock lines, the bias line and the input lines. They share one
+* mismatch draw, which does not matter for a load.
+Rtapl tapsrc tapl 2.6
+Xload vinp vinn tapl tapl tapl tapl phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outpl outnl vdda vssa adc_slice m=62
+Xwire1 phi1x 0 cparasitic C=300f
+Xwire2 phi1b 0 cparasitic C=300f
+Xwire3 phi2xp 0 cparasitic C=300f
+Xwire4 phi2xn 0 cparasitic C=300f
+Xwire5 phi2b 0 cparasitic C=300f
+Xwire6 phi7b 0 cparasitic C=300f
+Xwire7 phi8b 0 cparasitic C=300f
+Xwire8 vinp 0 cparasitic C=300f
+Xwire9 vinn 0 cparasitic C=300f
+
+* SEARCH
+* A threshold shift of 5 mV on M1 (delvto of the PSP instance) stands for a gate-referred pair
+* offset. The input threshold is found by bisection, as in comparator_offset, with and without
+* the shift, so residual_mv is the part of the 5 mV that autozero leaves, referred to the input.
+* With zeroing held off the same shift would appear at the input as 5 mV / alpha, and
+* reduction is that over residual_mv (about 1 + Ad). ad comes from the gate difference stored
+* by the second autozero, 5 mV x Ad / (1 + Ad), read 20 ps before PHI1X falls, and alpha as in
+* comparator_offset. The first autozero starts from the operating point, where the booster
+* has not lifted PHI1X yet, so only the second one counts.
+.csparam vdd={vdd}
+
+.control
+set noaskquit
+let gate_rise = 0
+let plate_rise = 0
+let alpha = 0
+let held = 0
+let shift = 0.005
+let found = 1
+let threshold = vector(2)
+let stored = vector(2)
+let case = 0
+while case < 2
+  let delta = case * shift
+  alter @n.xslice.xm1.nsg13_lv_nmos[delvto] = $&delta
+  let lo = -0.004
+  let hi = 0.004
+  let step = 0
+  while step < 8
+    let mid = (lo + hi) / 2
+    alterparam vdiff = $&mid
+    reset
+    alter @n.xslice.xm1.nsg13_lv_nmos[delvto] = $&delta
+    tran 20p 5.5n
+    let lead = v(xslice.y) - v(xslice.x)
+    meas tran decision find lead at=5.45n
+    if decision > 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  if (lo < -0.0039) | (hi > 0.0039)
+    let found = 0
+  end
+  let threshold[case] = (lo + hi) / 2
+  let gate = v(xslice.g1) - v(xslice.g2)
+  meas tran phi1_fall when v(phi1x)={vdd/2} fall=1 td=3n
+  let held = phi1_fall - 20p
+  meas tran gate_stored find gate at=$&held
+  let stored[case] = gate_stored
+  let case = case + 1
+end
+
+alterparam vdiff = 0.02
+reset
+tran 20p 4.7n
+let gate = v(xslice.g1) - v(xslice.g2)
+let plate = v(xslice.p) - v(xslice.q)
+meas tran phi1_fall when v(phi1x)={vdd/2} fall=1 td=3n
+let held = phi1_fall - 20p
+meas tran gate_held find gate at=$&held
+meas tran phi2_rise when v(phi2xp)={vdd/2} rise=1 td=3n
+let probe = phi2_rise + 250p
+meas tran gate_up find gate at=$&probe
+meas tran plate_held find plate at=$&held
+meas tran plate_up find plate at=$&probe
+let gate_rise = gate_up - gate_held
+let plate_rise = plate_up - plate_held
+alterparam vdiff = -0.02
+reset
+tran 20p 4.7n
+let gate = v(xslice.g1) - v(xslice.g2)
+let plate = v(xslice.p) - v(xslice.q)
+meas tran phi1_fall when v(phi1x)={vdd/2} fall=1 td=3n
+let held = phi1_fall - 20p
+meas tran gate_held find gate at=$&held
+meas tran phi2_rise when v(phi2xp)={vdd/2} rise=1 td=3n
+let probe = phi2_rise + 250p
+meas tran gate_down find gate at=$&probe
+meas tran plate_held find plate at=$&held
+meas tran plate_down find plate at=$&probe
+let alpha = (gate_rise - gate_down + gate_held) / (plate_rise - plate_down + plate_held)
+
+let residual_mv = 1000 * (threshold[1] - threshold[0])
+let open_mv = 1000 * shift / alpha
+let kept = stored[1] - stored[0]
+let ad = kept / (shift - kept)
+* A search that ends on the window edge found no flip, so it must not pass.
+if found > 0
+  let reduction = open_mv / residual_mv
+  print residual_mv
+  print reduction
+else
+  echo residual_mv = failed
+end
+print open_mv
+print ad
+print alpha
+.endc
+.end

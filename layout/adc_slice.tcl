@@ -1,0 +1,456 @@
+# DEVICE SIZES
+# Width and length (um) and fingers of every device come from the schematic netlist.
+set netlist build/xschem/adc_slice.spice
+proc microns {value} {
+    if {[string index $value end] eq "u"} {return [string range $value 0 end-1]}
+    return [expr {$value * 1e6}]
+}
+set size {}
+set source [open $netlist]
+foreach line [split [read $source] \n] {
+    if {![regexp {^X(\S+)\s} $line -> name]} continue
+    set w [set l [set ng 1]]
+    foreach {-> key value} [regexp -all -inline {\m(w|l|ng)=(\S+)} $line] {
+        set $key [expr {$key eq "ng" ? $value : [microns $value]}]
+    }
+    dict set size $name [list $w $l $ng]
+}
+close $source
+
+# PLACEMENT
+# Device (or unit of a split device, with its unit count), drain, gate and source
+# nets, and side of the slice axis, from the axis outward. Units on the right are
+# mirrored. DUMN and DUMP are dummy fingers, sized as one finger of M1 and M3.
+set rows {
+    switch {
+        S8  1 X    PHI8B  Y     0
+        S1  1 VINP PHI2XP P    -1
+        S2  1 VINN PHI2XN Q     1
+        S1D 1 P    PHI2B  P    -1
+        S2D 1 Q    PHI2B  Q     1
+        S3  1 REFP PHI1X  P    -1
+        S4  1 REFN PHI1X  Q     1
+        S5  1 G1   PHI1X  X    -1
+        S6  1 G2   PHI1X  Y     1
+        S5D 1 G1   PHI1B  G1   -1
+        S6D 1 G2   PHI1B  G2    1
+    }
+    core {
+        M5   1 CS   VBN  VSSA  0
+        M2   2 Y    G2   CS   -1
+        M2   2 Y    G2   CS    1
+        M1   2 X    G1   CS   -1
+        M1   2 X    G1   CS    1
+        DUMN 1 VSSA VSSA VSSA -1
+        DUMN 1 VSSA VSSA VSSA  1
+    }
+    inverter {
+        S7  1 X    PHI7B Y     0
+        N1N 1 XB   X     VSSA -1
+        N2N 1 YB   Y     VSSA  1
+        N3N 1 OUTN XB    VSSA -1
+        N4N 1 OUTP YB    VSSA  1
+    }
+    load {
+        M4   2 Y    X    VDDA -1
+        M4   2 Y    X    VDDA  1
+        M3   2 X    Y    VDDA -1
+        M3   2 X    Y    VDDA  1
+        DUMP 1 VDDA VDDA VDDA -1
+        DUMP 1 VDDA VDDA VDDA  1
+        N1P  1 XB   X    VDDA -1
+        N2P  1 YB   Y    VDDA  1
+        N3P  1 OUTN XB   VDDA -1
+        N4P  1 OUTP YB   VDDA  1
+    }
+}
+
+# Track order of each channel: the gates of the row below, then the drains and
+# sources of the row above, so that no two stubs of a channel overlap. A net that
+# ends the first group and starts the second has one track. A pair such as P/Q
+# shares one track, P left of the axis and Q right of it. X and Y, and G1 and G2,
+# run the full width where both halves of a common-centroid pair reach them, so
+# each lies between quiet tracks of its own, never next to a clock line.
+set channels {
+    {{} {VINP REFP/REFN P/Q G1/G2 X/Y VINN}}
+    {{PHI8B PHI2XP PHI2XN PHI2B PHI1X PHI1B VSSA} {VSSA Y CS X VSSA}}
+    {{VSSA G1 VBN G2 VSSA} {VSSA OUTN/OUTP XB/YB X/Y}}
+    {{PHI7B VSSA XB/YB X/Y} {OUTN/OUTP XB/YB VDDA X VDDA Y VDDA}}
+    {{VDDA X VDDA Y VDDA XB/YB} {}}
+}
+set rails {VINP VINN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN VDDA VSSA}
+
+# Metal4 column of each net that spans channels, from the slice axis. The VSSA
+# column between X and Y shields them from each other.
+set columns {VSSA 0 X -0.6 Y 0.6 OUTN -1.2 OUTP 1.2 XB -1.8 YB 1.8 P -9.0 Q 9.0 G1 -10.25 G2 10.25}
+set capoffset 5.7
+
+set pitch 0.55
+set gap 0.6               ;# between diffusions of a row
+
+# DRAWING PRIMITIVES
+proc snap {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc cut {layer x y {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A lone via stack leaves its middle metals too small (M2.d), so each gets a pad.
+proc stack {x y from to} {
+    set order {m1 m2 m3 m4 m5}
+    set vias {via1 via2 via3 via4}
+    for {set i $from} {$i < $to} {incr i} {
+        if {$i > $from} {cut [lindex $order [expr {$i - 1}]] $x $y 0.2}
+        cut [lindex $vias [expr {$i - 1}]] $x $y
+    }
+}
+
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [snap $x]um [snap $y]um
+}
+
+proc label_port {name layer x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    port make
+}
+
+# Generator type, finger width, length and fingers of one placed unit
+proc unit {name units row} {
+    global size
+    set type [expr {$row eq "load" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    switch $name {
+        DUMN {lassign [dict get $size M1] w l nf; set units $nf}
+        DUMP {lassign [dict get $size M3] w l nf; set units $nf}
+        default {lassign [dict get $size $name] w l nf}
+    }
+    if {$nf % $units} {error "$name: $nf fingers do not split into $units units"}
+    return [list $type [expr {double($w) / $nf}] $l [expr {$nf / $units}]]
+}
+
+# Half the diffusion width of a unit: fingers plus the end contacts
+proc half_width {name units row} {
+    lassign [unit $name $units $row] type fw l nf
+    return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+}
+
+# ROW POSITIONS
+set extent 0
+foreach {row devices} $rows {
+    array set edge {-1 0 1 0}
+    set index 0
+    foreach {name units drain gate source side} $devices {
+        set half [half_width $name $units $row]
+        if {$side == 0} {
+            set x 0
+            set edge(-1) [set edge(1) $half]
+        } else {
+            set x [expr {$side * ($edge($side) + $gap + $half)}]
+            set edge($side) [expr {$edge($side) + $gap + 2 * $half}]
+        }
+        set offset($row,[incr index]) $x
+        set extent [expr {max($extent, $edge(-1), $edge(1))}]
+    }
+}
+
+# the taps take the outer 1.2 um of each side
+lassign [dict get $size RSEG] rw rl
+set width [expr {max(24.0, ceil(2 * ($extent + 1.8)), ceil($rw + 4.0))}]
+set axis [expr {$width / 2}]
+
+# TRACK BOOKKEEPING
+# Each channel track remembers the x of every stub and column that lands on it.
+proc track_y {channel group net} {
+    global track
+    return $track($channel,$group,$net)
+}
+
+proc land {channel group net x} {
+    global reach
+    lappend reach($channel,$group,$net) $x
+}
+
+# Drain or source: Metal1 tab below the diffusion, Via1, Metal2 down to the track.
+proc terminal_down {net x ybottom channel} {
+    set yt [track_y $channel 1 $net]
+    set yv [expr {$ybottom - 0.3}]
+    rect m1 [expr {$x - 0.13}] [expr {$yv - 0.155}] [expr {$x + 0.13}] [expr {$ybottom + 0.1}]
+    cut via1 $x $yv
+    rect m2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$yv + 0.15}]
+    cut via2 $x $yt
+    land $channel 1 $net $x
+}
+
+# Gate: Metal2 up from the generator's gate via to the track.
+proc terminal_up {net x ygate channel} {
+    set yt [track_y $channel 0 $net]
+    rect m2 [expr {$x - 0.1}] [expr {$ygate - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+    cut via2 $x $yt
+    land $channel 0 $net $x
+}
+
+# FLOOR PLAN
+cellname rename (UNNAMED) adc_slice
+load adc_slice
+box values 0 0 0 0
+
+# String segment on the lower edge; stacked slices meet RLO to RHI on Metal4.
+# The generator draws the body w wide and l high, with a contact row above and
+# below it and a guard ring 1.17 um above and below the body.
+set rseg [magic::gencell_makecell sg13g2::rppd w $rw l $rl bar 0]
+load adc_slice
+set bodyx [expr {$rw / 2.0}]
+set bodyy [expr {$rl / 2.0}]
+set yres [expr {$bodyy + 1.45}]
+place $rseg $axis $yres
+set xstring [expr {$axis + $bodyx - 0.4}]
+
+set lastrow [expr {$yres + $bodyy + 1.17}]
+set tracks {}
+set rowbottom {}
+set rownames [dict keys $rows]
+for {set c 0} {$c < [llength $channels]} {incr c} {
+    set y [expr {$lastrow + 0.5}]
+    foreach group {0 1} {
+        set nets [lindex $channels $c $group]
+        foreach net $nets {
+            if {$group == 1 && $net eq [lindex $channels $c 0 end] && $net eq [lindex $nets 0]
+                && ![info exists track($c,1,$net)]} {
+                set track($c,1,$net) $track($c,0,$net)
+                continue
+            }
+            # gates take the lowest track of their net, drains and sources the highest
+            set pair [split $net /]
+            foreach half $pair side [expr {[llength $pair] > 1 ? {-1 1} : {0}}] {
+                if {$group == 1 || ![info exists track($c,$group,$half)]} {
+                    set track($c,$group,$half) $y
+                }
+                lappend tracks [list $c $group $half $y $side]
+            }
+            set y [expr {$y + $pitch}]
+        }
+    }
+    if {$c < [llength $rownames]} {
+        set yb [expr {$y - $pitch + 0.8}]
+        if {[llength [lindex $channels $c 1]] == 0} {set yb [expr {$y + 0.5}]}
+        set row [lindex $rownames $c]
+        lappend rowbottom $yb
+        set wmax 0
+        foreach {name units drain gate source side} [dict get $rows $row] {
+            set fw [lindex [unit $name $units $row] 1]
+            if {$fw > $wmax} {set wmax $fw}
+        }
+        set lastrow [expr {$yb + $wmax + 0.22 + 0.25}]
+    } else {
+        set height [expr {$y - $pitch + 0.8}]
+    }
+}
+
+# DEVICES
+set index 0
+foreach row $rownames yb $rowbottom {
+    set c [lsearch $rownames $row]
+    set count 0
+    foreach {name units drain gate source side} [dict get $rows $row] {
+        set x $offset($row,[incr count])
+        lassign [unit $name $units $row] type fw l nf
+        set cell [magic::gencell_makecell sg13g2::$type w $fw l $l nf $nf guard 0 \
+            topc 1 botc 0 viasrc 0 viadrn 0 viagate 100 conn_gates 1 doports 0]
+        load adc_slice
+        set xc [expr {$axis + $x}]
+        set yc [expr {$yb + $fw / 2.0}]
+        set mirror [expr {$x > 0 ? -1 : 1}]
+        place $cell $xc $yc [expr {$mirror < 0 ? "h" : "0"}]
+        identify X${name}_[incr index]
+
+        # contacts alternate drain, source from the left of the unmirrored device
+        set step [expr {$l + 0.38}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xt [expr {$xc + $mirror * ($j - $nf / 2.0) * $step}]
+            terminal_down [expr {$j % 2 ? $source : $drain}] $xt $yb $c
+        }
+        set ygate [expr {$yb + $fw + 0.22}]
+        terminal_up $gate $xc $ygate [expr {$c + 1}]
+
+        # one plate over the gate vias of a multi-finger unit, to leave no Metal2 notch
+        if {$nf > 1} {
+            set span [expr {($nf - 1) * $step / 2.0 + 0.2}]
+            rect m2 [expr {$xc - $span}] [expr {$ygate - 0.1}] [expr {$xc + $span}] [expr {$ygate + 0.25}]
+        }
+    }
+}
+
+# Wells and taps
+set loadchannel [lsearch $rownames load]
+set ynwell $height
+foreach record $tracks {
+    lassign $record c group net y
+    if {$c == $loadchannel && $group == 1} {set ynwell [expr {min($ynwell, $y - 0.5)}]}
+}
+rect nwell 0 $ynwell $width [expr {$height - 0.6}]
+set ytaplow [expr {$yres - 0.6}]
+set ytaphigh [expr {$ynwell - 0.8}]
+foreach x0 [list 0.3 [expr {$width - 0.9}]] {
+    rect psd $x0 $ytaplow [expr {$x0 + 0.6}] $ytaphigh
+    rect psc [expr {$x0 + 0.07}] [expr {$ytaplow + 0.07}] [expr {$x0 + 0.53}] [expr {$ytaphigh - 0.07}]
+    rect m1 [expr {$x0 + 0.02}] [expr {$ytaplow + 0.02}] [expr {$x0 + 0.58}] [expr {$ytaphigh - 0.02}]
+    rect nsd $x0 [expr {$ynwell + 0.5}] [expr {$x0 + 0.6}] [expr {$height - 1.1}]
+    rect nsc [expr {$x0 + 0.07}] [expr {$ynwell + 0.57}] [expr {$x0 + 0.53}] [expr {$height - 1.17}]
+    rect m1 [expr {$x0 + 0.02}] [expr {$ynwell + 0.52}] [expr {$x0 + 0.58}] [expr {$height - 1.12}]
+    foreach record $tracks {
+        lassign $record c group net y
+        if {$net eq "VSSA" || $net eq "VDDA"} {
+            stack [expr {$x0 + 0.3}] $y 1 3
+        }
+    }
+}
+
+# the guard ring of the string segment is tied to VSSA through the left tap
+rect m1 0.32 [expr {$yres - 0.4}] [expr {$axis - $bodyx - 0.5}] [expr {$yres + 0.4}]
+
+# RLO and RHI
+# The string runs up the right edge, away from the G2 column. A VSSA line on the
+# left edge gives G1 the same neighbour.
+set xedge [expr {$width - 0.6}]
+set ylow [expr {$yres - $bodyy - 0.24}]
+set yhigh [expr {$yres + $bodyy + 0.24}]
+stack $xstring $ylow 2 4
+rect m4 [expr {$xstring - 0.15}] [expr {$ylow - 0.15}] [expr {$xedge + 0.15}] [expr {$ylow + 0.15}]
+rect m4 [expr {$xedge - 0.15}] 0 [expr {$xedge + 0.15}] [expr {$ylow + 0.15}]
+stack $xstring $yhigh 2 4
+rect m4 [expr {$xstring - 0.15}] [expr {$yhigh - 0.15}] [expr {$xedge + 0.15}] [expr {$yhigh + 0.15}]
+rect m4 [expr {$xedge - 0.15}] [expr {$yhigh - 0.15}] [expr {$xedge + 0.15}] $height
+label_port RLO m4 $xedge 0.1
+label_port RHI m4 $xedge [expr {$height - 0.1}]
+rect m4 0.45 [expr {$yhigh - 0.15}] 0.75 $height
+foreach record $tracks {
+    lassign $record c group net y
+    if {$net eq "VSSA"} {cut via3 0.6 $y}
+}
+
+# CAPACITORS
+# C1 and C2 side by side over the rows: bottom plates (P, Q) on Metal5, top plates
+# (G1, G2) on TopMetal1, strapped out to a Metal5 island beside each plate.
+set ycap [expr {$height - 4.3}]
+set capend {}
+foreach name {C1 C2} side {-1 1} top {G1 G2} bottom {P Q} {
+    lassign [dict get $size $name] cw cl
+    set cap [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cl]
+    load adc_slice
+    set xcap [expr {$axis + $side * $capoffset}]
+    place $cap $xcap $ycap
+    set half [expr {$cl / 2.0}]
+    set xb [expr {$axis + [dict get $columns $bottom]}]
+    set yb [expr {$ycap - $half - 0.3}]
+    cut via4 $xb $yb
+    dict set capend $bottom $yb
+    set xi [expr {$axis + [dict get $columns $top]}]
+    rect m5 [expr {$xi - 0.5}] [expr {$ycap - 0.5}] [expr {$xi + 0.5}] [expr {$ycap + 0.5}]
+    cut via5 $xi $ycap 0.31
+    cut via4 $xi $ycap
+    set xfar [expr {$xi + $side * 0.82}]
+    rect m6 [expr {min($xfar, $xcap)}] [expr {$ycap - 0.82}] [expr {max($xfar, $xcap)}] [expr {$ycap + 0.82}]
+    dict set capend $top $ycap
+
+    # VDDA shield on Metal4 between the bottom plate and the tracks below it
+    set inner [expr {$axis + $side * ([dict get $columns YB] + 0.45)}]
+    set outer [expr {$xb - $side * 0.45}]
+    rect m4 [expr {min($inner, $outer)}] [expr {$ycap - $half}] [expr {max($inner, $outer)}] [expr {$ycap + $half}]
+    foreach record $tracks {
+        lassign $record c group net y
+        if {$net eq "VDDA" && abs($y - $ycap) < $half - 0.3} {
+            foreach fraction {0.1 0.5 0.9} {
+                cut via3 [expr {$inner + $fraction * ($outer - $inner)}] $y
+            }
+        }
+    }
+}
+
+# COLUMNS
+foreach {net dx} $columns {
+    set x [expr {$axis + $dx}]
+    set ys {}
+    foreach record $tracks {
+        lassign $record c group n y
+        if {$n eq $net || ($net eq "VSSA" && $n in {X Y})} {
+            if {$n eq $net} {
+                cut via3 $x $y
+                land $c $group $net $x
+            }
+            lappend ys $y
+        }
+    }
+    if {[dict exists $capend $net]} {lappend ys [dict get $capend $net]}
+    set ys [lsort -real $ys]
+    rect m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# TRACKS
+foreach record $tracks {
+    lassign $record c group net y side
+    set key $c,$group,$net
+    if {$net in $rails} {
+        set x1 0
+        set x2 $width
+    } elseif {$side != 0} {
+        # half of a pair: it stops just past its innermost via, clear of its mirror
+        set xs [lsort -real $reach($key)]
+        if {($side < 0 && [lindex $xs end] >= $axis) || ($side > 0 && [lindex $xs 0] <= $axis)} {
+            error "$net in channel $c crosses the slice axis"
+        }
+        if {$side < 0} {
+            set x2 [expr {[lindex $xs end] + 0.145}]
+            set x1 [expr {min([lindex $xs 0] - 0.2, $x2 - 0.6)}]
+        } else {
+            set x1 [expr {[lindex $xs 0] - 0.145}]
+            set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 0.6)}]
+        }
+    } else {
+        if {![info exists reach($key)]} continue
+        set xs [lsort -real $reach($key)]
+        set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        set half [expr {max(([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.2, 0.3)}]
+        set x1 [expr {$middle - $half}]
+        set x2 [expr {$middle + $half}]
+    }
+    rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# PORTS
+set labelled {}
+foreach key [lsort [array names track]] {
+    lassign [split $key ,] c group net
+    if {$net in {VINP VINN REFP REFN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN OUTP OUTN VDDA VSSA}
+        && $net ni $labelled} {
+        if {$net in $rails} {
+            set x 0.3
+        } else {
+            set x [lindex [lsort -real $reach($key)] 0]
+        }
+        label_port $net m3 $x $track($key)
+        lappend labelled $net
+    }
+}
+
+# EXTBlock over the rppd body, which Magic does not write for it
+set hints {}
+foreach v [list [expr {$axis - $bodyx - 0.2}] [expr {$yres - $bodyy - 0.61}] \
+        [expr {$axis + $bodyx + 0.2}] [expr {$yres + $bodyy + 0.61}]] {
+    lappend hints [snap $v]um
+}
+property MASKHINTS_EXTBLOCK $hints
+
+# OUTPUT
+puts "adc_slice: [snap $width] x [snap $height] um"
+file mkdir build/layout
+select top cell
+gds write build/layout/adc_slice.gds
+quit -noprompt
