@@ -24,7 +24,9 @@ RINN inn_source VINN 25
 * SOLVER
 * reltol is relaxed to 1e-3 and KLU is used for this transient alone, which cuts its run time threefold.
 * On the first 11 periods at tt (schematic) it gave the same thermometer and codes as 1e-4, and power within 0.2 %.
-.option reltol=1e-3 klu
+* Trapezoidal integration takes a third fewer CPU seconds than gear. On the first 12 periods at tt
+* (schematic) every thermometer level stayed within 25 uV of a gear run and every output bit was equal.
+.option reltol=1e-3 klu method=trap
 
 * SUPPLIES AND REFERENCES
 VVDDA VDDA 0 {vdd}

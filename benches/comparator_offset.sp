@@ -5,15 +5,18 @@
 Vdda vdda 0 {vdd}
 Vssa vssa 0 0
 Vtap tapsrc 0 {vcm}
+Vrefp vrefp 0 {vrefp}
 Rrefp tapsrc refp 160
 Rrefn tapsrc refn 160
 Rrlo tapsrc rlo 160
 Rrhi tapsrc rhi 160
 
 * INPUT
-.param vdiff=0
-Vinp inps 0 {vcm+vdiff/2}
-Vinn inns 0 {vcm-vdiff/2}
+* The first comparison always sees -20 mV, so that the decision that the second autozero
+* has to clear is the same in every run. The input then moves to vdiff during that autozero.
+.param vdiff=0 previous=-0.02
+Vinp inps 0 PWL(0 {vcm+previous/2} 2.5n {vcm+previous/2} 2.55n {vcm+vdiff/2})
+Vinn inns 0 PWL(0 {vcm-previous/2} 2.5n {vcm-previous/2} 2.55n {vcm-vdiff/2})
 Rinp inps vinp 25
 Rinn inns vinn 25
 
@@ -24,7 +27,7 @@ Rinn inns vinn 25
 Vclk clks 0 PULSE(0 {vdd} 0.5n {tr} {tr} {tper/2-tr} {tper})
 Rclk clks clk 50
 Xclock clk vinp vinn phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vdda vssa clock_gen
-Xbias vbn vdda vssa bias_gen
+Xbias vbn vrefp vssa bias_gen
 
 * SLICE AND LATCH
 Xslice vinp vinn refp refn rlo rhi phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp outn vdda vssa adc_slice

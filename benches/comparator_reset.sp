@@ -30,11 +30,10 @@ Rphi8b vssa phi8b 100
 * BIAS
 * The reference and diode of bias_gen, copied device by device so that the slice is the only
 * cell of this bench and the drawn slice can be judged alone. tests/comparator_reset.test
-* checks the copy against cells/bias_gen.sch. They have their own supply.
-Vddb vddb 0 {vdd}
-XRREF vddb vbn vssa rppd w=0.5e-6 l=76e-6 m=1 b=0
-XMB vbn vbn vssa vssa sg13_lv_nmos w=4.8u l=0.5u ng=1 m=1
-XCDEC vbn vssa cap_cmim w=20e-6 l=20e-6 m=1
+* checks the copy against cells/bias_gen.sch.
+Vrefp vrefp 0 {vrefp}
+XRREF vrefp vbn vssa rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XMB vbn vbn vssa vssa sg13_lv_nmos w=12u l=0.3u ng=2 m=1
 
 * DEVICE UNDER TEST
 Xslice vinp vinn refp refn rlo rhi phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp outn vdda vssa adc_slice

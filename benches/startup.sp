@@ -19,11 +19,12 @@ Vinn inns 0 {vcm-0.01}
 Rinp inps vinp 25
 Rinn inns vinn 25
 Vtap taps 0 {vcm}
+Vrefp vrefp 0 {vrefp}
 Rtap taps tap 160
 
 * DEVICES UNDER TEST
 Xclock clk vinp vinn phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vdda 0 clock_gen
-Xbias vbn vdda 0 bias_gen
+Xbias vbn vrefp 0 bias_gen
 Xslice vinp vinn tap tap tap tap phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp outn vdda 0 adc_slice
 Xlatch outp outn q qb vdda 0 sr_latch
 

@@ -78,12 +78,12 @@ C {lab_pin.sym} 300 260 0 0 {name=l34 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 340 290 0 1 {name=l35 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 340 260 0 1 {name=l36 sig_type=std_logic lab=VSSA}
 T {M2 as M1} 260 320 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M5 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M5 l=0.3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l37 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 620 260 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 660 290 0 1 {name=l39 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 660 260 0 1 {name=l40 sig_type=std_logic lab=VSSA}
-T {tail, five times the bias cell diode, wide so it drops little at slow_cold} 580 320 0 0 0.16 0.16 {}
+T {tail, twice the bias cell diode, wide so it drops little at slow_cold, short to keep VBN light} 580 320 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M3 l=0.2u w=5.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 1 {name=l41 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 940 260 0 0 {name=l42 sig_type=std_logic lab=Y}

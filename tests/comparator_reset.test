@@ -33,7 +33,7 @@ proc schematic_sizes {text} {
 }
 
 proc deck_sizes {text} {
-    sizes $text {^X(RREF|MB|CDEC) (.*)$}
+    sizes $text {^X(RREF|MB) (.*)$}
 }
 
 test reset-1 {the bias copy in comparator_reset has the sizes of bias_gen} -body {
@@ -42,13 +42,13 @@ test reset-1 {the bias copy in comparator_reset has the sizes of bias_gen} -body
 } -result 1
 
 test reset-2 {a changed size is seen} -body {
-    set deck [string map {l=76e-6 l=60e-6} [read_text [file join $root benches comparator_reset.sp]]]
+    set deck [string map {{rppd w=0.5e-6} {rppd w=0.6e-6}} [read_text [file join $root benches comparator_reset.sp]]]
     expr {[schematic_sizes [read_text [file join $root cells bias_gen.sch]]] eq [deck_sizes $deck]}
 } -result 0
 
 test reset-3 {every bias device is found on both sides} -body {
     list [lsort [dict keys [schematic_sizes [read_text [file join $root cells bias_gen.sch]]]]] \
         [lsort [dict keys [deck_sizes [read_text [file join $root benches comparator_reset.sp]]]]]
-} -result {{CDEC MB RREF} {CDEC MB RREF}}
+} -result {{MB RREF} {MB RREF}}
 
 cleanupTests
