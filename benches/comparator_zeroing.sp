@@ -53,10 +53,9 @@ Xwire9 vinn 0 cparasitic C=300f
 * offset. The input threshold is found by bisection, as in comparator_offset, with and without
 * the shift, so residual_mv is the part of the 5 mV that autozero leaves, referred to the input.
 * With zeroing held off the same shift would appear at the input as 5 mV / alpha, and
-* reduction is that over residual_mv (about 1 + Ad). ad comes from the gate difference stored
-* by the second autozero, 5 mV x Ad / (1 + Ad), read 20 ps before PHI1X falls, and alpha as in
-* comparator_offset. The first autozero starts from the operating point, where the booster
-* has not lifted PHI1X yet, so only the second one counts.
+* reduction is that over residual_mv, about 1 + Ad, with Ad printed by comparator_reset and
+* alpha measured as in comparator_offset. The first autozero starts from the operating point,
+* where the booster has not lifted PHI1X yet, so only the second one counts.
 .csparam vdd={vdd}
 
 .control
@@ -68,15 +67,14 @@ let held = 0
 let shift = 0.005
 let found = 1
 let threshold = vector(2)
-let stored = vector(2)
 let case = 0
 while case < 2
   let delta = case * shift
   alter @n.xslice.xm1.nsg13_lv_nmos[delvto] = $&delta
-  let lo = -0.004
-  let hi = 0.004
+  let lo = -0.010
+  let hi = 0.010
   let step = 0
-  while step < 8
+  while step < 9
     let mid = (lo + hi) / 2
     alterparam vdiff = $&mid
     reset
@@ -91,15 +89,10 @@ while case < 2
     end
     let step = step + 1
   end
-  if (lo < -0.0039) | (hi > 0.0039)
+  if (lo < -0.0099) | (hi > 0.0099)
     let found = 0
   end
   let threshold[case] = (lo + hi) / 2
-  let gate = v(xslice.g1) - v(xslice.g2)
-  meas tran phi1_fall when v(phi1x)={vdd/2} fall=1 td=3n
-  let held = phi1_fall - 20p
-  meas tran gate_stored find gate at=$&held
-  let stored[case] = gate_stored
   let case = case + 1
 end
 
@@ -135,8 +128,6 @@ let alpha = (gate_rise - gate_down + gate_held) / (plate_rise - plate_down + pla
 
 let residual_mv = 1000 * (threshold[1] - threshold[0])
 let open_mv = 1000 * shift / alpha
-let kept = stored[1] - stored[0]
-let ad = kept / (shift - kept)
 * A search that ends on the window edge found no flip, so it must not pass.
 if found > 0
   let reduction = open_mv / residual_mv
@@ -146,7 +137,6 @@ else
   echo residual_mv = failed
 end
 print open_mv
-print ad
 print alpha
 .endc
 .end

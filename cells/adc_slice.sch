@@ -131,56 +131,74 @@ C {lab_pin.sym} 660 490 0 1 {name=l69 sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 520 0 0 {name=l70 sig_type=std_logic lab=PHI8B}
 C {lab_pin.sym} 660 550 0 1 {name=l71 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 660 520 0 1 {name=l72 sig_type=std_logic lab=VSSA}
-T {S8 low resistance, erases X-Y and holds it while the line settles} 580 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=N1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 490 0 1 {name=l73 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 940 520 0 0 {name=l74 sig_type=std_logic lab=X}
-C {lab_pin.sym} 980 550 0 1 {name=l75 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 980 520 0 1 {name=l76 sig_type=std_logic lab=VDDA}
-T {N1 switches 55 mV or more above VDDA/2 at every corner} 900 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=N1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 490 0 1 {name=l77 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1260 520 0 0 {name=l78 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1300 550 0 1 {name=l79 sig_type=std_logic lab=VSSA}
+T {S8 holds X-Y at zero while the line settles; S9A and S9B clear the latched swing} 580 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=S9A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 490 0 1 {name=l73 sig_type=std_logic lab=X}
+C {lab_pin.sym} 940 520 0 0 {name=l74 sig_type=std_logic lab=PHI8B}
+C {lab_pin.sym} 980 550 0 1 {name=l75 sig_type=std_logic lab=N9}
+C {lab_pin.sym} 980 520 0 1 {name=l76 sig_type=std_logic lab=VSSA}
+T {with S9, pulls X to VSSA in the first PHI8B window, which S8 alone cannot do against the latched pair at slow_cold} 900 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=S9B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 490 0 1 {name=l77 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1260 520 0 0 {name=l78 sig_type=std_logic lab=PHI8B}
+C {lab_pin.sym} 1300 550 0 1 {name=l79 sig_type=std_logic lab=N9}
 C {lab_pin.sym} 1300 520 0 1 {name=l80 sig_type=std_logic lab=VSSA}
-T {N1 weak pull-down for the high threshold} 1220 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=N2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 490 0 1 {name=l81 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1580 520 0 0 {name=l82 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1620 550 0 1 {name=l83 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 1620 520 0 1 {name=l84 sig_type=std_logic lab=VDDA}
-T {N2 as N1} 1540 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=N2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 490 0 1 {name=l85 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 1900 520 0 0 {name=l86 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1940 550 0 1 {name=l87 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1940 520 0 1 {name=l88 sig_type=std_logic lab=VSSA}
-T {N2 as N1} 1860 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 520 0 0 {name=N3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 490 0 1 {name=l89 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2220 520 0 0 {name=l90 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 2260 550 0 1 {name=l91 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2260 520 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-T {N3 drives the latch input} 2180 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=N3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l93 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -20 780 0 0 {name=l94 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 20 810 0 1 {name=l95 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 20 780 0 1 {name=l96 sig_type=std_logic lab=VSSA}
-T {N3 drives the latch input} -60 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=N4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 1 {name=l97 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 300 780 0 0 {name=l98 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 340 810 0 1 {name=l99 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 340 780 0 1 {name=l100 sig_type=std_logic lab=VDDA}
-T {N4 as N3} 260 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=N4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 750 0 1 {name=l101 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 620 780 0 0 {name=l102 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 660 810 0 1 {name=l103 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 660 780 0 1 {name=l104 sig_type=std_logic lab=VSSA}
-T {N4 as N3} 580 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 960 780 0 0 {name=RSEG w=20e-6 l=0.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 750 0 0 {name=l105 sig_type=std_logic lab=RHI}
-C {lab_pin.sym} 960 810 0 0 {name=l106 sig_type=std_logic lab=RLO}
-T {string segment 10 ohm, wide for matching} 900 840 0 0 0.16 0.16 {}
+T {as S9A, for Y} 1220 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=S9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 490 0 1 {name=l81 sig_type=std_logic lab=N9}
+C {lab_pin.sym} 1580 520 0 0 {name=l82 sig_type=std_logic lab=PHI2B}
+C {lab_pin.sym} 1620 550 0 1 {name=l83 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1620 520 0 1 {name=l84 sig_type=std_logic lab=VSSA}
+T {conducts only while the comparison phase is off, so the second PHI8B window leaves X and Y alone} 1540 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 520 0 0 {name=N1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 490 0 1 {name=l85 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1900 520 0 0 {name=l86 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1940 550 0 1 {name=l87 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1940 520 0 1 {name=l88 sig_type=std_logic lab=VDDA}
+T {N1 switches 55 mV or more above VDDA/2 at every corner} 1860 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 520 0 0 {name=N1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 490 0 1 {name=l89 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 2220 520 0 0 {name=l90 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2260 550 0 1 {name=l91 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2260 520 0 1 {name=l92 sig_type=std_logic lab=VSSA}
+T {N1 weak pull-down for the high threshold} 2180 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=N2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l93 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -20 780 0 0 {name=l94 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 20 810 0 1 {name=l95 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 20 780 0 1 {name=l96 sig_type=std_logic lab=VDDA}
+T {N2 as N1} -60 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=N2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 750 0 1 {name=l97 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 300 780 0 0 {name=l98 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 340 810 0 1 {name=l99 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 340 780 0 1 {name=l100 sig_type=std_logic lab=VSSA}
+T {N2 as N1} 260 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=N3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 750 0 1 {name=l101 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 620 780 0 0 {name=l102 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 660 810 0 1 {name=l103 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 660 780 0 1 {name=l104 sig_type=std_logic lab=VDDA}
+T {N3 drives the latch input} 580 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=N3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 750 0 1 {name=l105 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 940 780 0 0 {name=l106 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 980 810 0 1 {name=l107 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 980 780 0 1 {name=l108 sig_type=std_logic lab=VSSA}
+T {N3 drives the latch input} 900 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 780 0 0 {name=N4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 750 0 1 {name=l109 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1260 780 0 0 {name=l110 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 1300 810 0 1 {name=l111 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1300 780 0 1 {name=l112 sig_type=std_logic lab=VDDA}
+T {N4 as N3} 1220 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=N4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 750 0 1 {name=l113 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1580 780 0 0 {name=l114 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 1620 810 0 1 {name=l115 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1620 780 0 1 {name=l116 sig_type=std_logic lab=VSSA}
+T {N4 as N3} 1540 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 1920 780 0 0 {name=RSEG w=20e-6 l=0.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 750 0 0 {name=l117 sig_type=std_logic lab=RHI}
+C {lab_pin.sym} 1920 810 0 0 {name=l118 sig_type=std_logic lab=RLO}
+T {string segment 10 ohm, wide for matching} 1860 840 0 0 0.16 0.16 {}
