@@ -21,9 +21,15 @@ close $source
 # Device (or unit of a split device, with its unit count), drain, gate and source
 # nets, and side of the slice axis, from the axis outward. Units on the right are
 # mirrored. DUMN and DUMP are dummy fingers, sized as one finger of M1 and M3.
+# S9 has one finger, so each of its two units is drawn at half its width. LVS merges
+# the two units back into one device.
 set rows {
     switch {
         S8  1 X    PHI8B  Y     0
+        S9A 1 X    PHI8B  N9   -1
+        S9B 1 Y    PHI8B  N9    1
+        S9  2 N9   PHI2B  VSSA -1
+        S9  2 N9   PHI2B  VSSA  1
         S1  1 VINP PHI2XP P    -1
         S2  1 VINN PHI2XN Q     1
         S1D 1 P    PHI2B  P    -1
@@ -67,12 +73,14 @@ set rows {
 
 # Track order of each channel: the gates of the row below, then the drains and
 # sources of the row above, so that no two stubs of a channel overlap. A net that
-# ends the first group and starts the second has one track. A pair such as P/Q
-# shares one track, P left of the axis and Q right of it. X and Y, and G1 and G2,
-# run the full width where both halves of a common-centroid pair reach them, so
-# each lies between quiet tracks of its own, never next to a clock line.
+# ends the first group and starts the second has one track, the one between the
+# groups. A pair such as P/Q shares one track, P left of the axis and Q right of
+# it. A third net written between them (REFP/N9/REFN) takes the middle of the
+# track, and a rail placed there is drawn only as far as it reaches. X and Y, and
+# G1 and G2, run the full width where both halves of a common-centroid pair reach
+# them, so each lies between quiet tracks of its own, never next to a clock line.
 set channels {
-    {{} {VINP REFP/REFN P/Q G1/G2 X/Y VINN}}
+    {{} {VINP REFP/N9/REFN P/Q G1/VSSA/G2 X/Y VINN}}
     {{PHI8B PHI2XP PHI2XN PHI2B PHI1X PHI1B VSSA} {VSSA Y CS X VSSA}}
     {{VSSA G1 VBN G2 VSSA} {VSSA OUTN/OUTP XB/YB X/Y}}
     {{PHI7B VSSA XB/YB X/Y} {OUTN/OUTP XB/YB VDDA X VDDA Y VDDA}}
@@ -86,7 +94,10 @@ set columns {VSSA 0 X -0.6 Y 0.6 OUTN -1.2 OUTP 1.2 XB -1.8 YB 1.8 P -9.0 Q 9.0 
 set capoffset 5.7
 
 set pitch 0.55
-set gap 0.6               ;# between diffusions of a row
+
+# Space between diffusions of each row. The switch row holds the most devices, so it
+# is drawn tighter to stay within the 24 um that the string segment sets.
+set gap {switch 0.55 core 0.6 inverter 0.6 load 0.6}
 
 # DRAWING PRIMITIVES
 proc snap {v} {
@@ -132,6 +143,9 @@ proc unit {name units row} {
         DUMP {lassign [dict get $size M3] w l nf; set units $nf}
         default {lassign [dict get $size $name] w l nf}
     }
+    if {$nf == 1} {
+        return [list $type [expr {double($w) / $units}] $l 1]
+    }
     if {$nf % $units} {error "$name: $nf fingers do not split into $units units"}
     return [list $type [expr {double($w) / $nf}] $l [expr {$nf / $units}]]
 }
@@ -146,6 +160,7 @@ proc half_width {name units row} {
 set extent 0
 foreach {row devices} $rows {
     array set edge {-1 0 1 0}
+    set space [dict get $gap $row]
     set index 0
     foreach {name units drain gate source side} $devices {
         set half [half_width $name $units $row]
@@ -153,8 +168,8 @@ foreach {row devices} $rows {
             set x 0
             set edge(-1) [set edge(1) $half]
         } else {
-            set x [expr {$side * ($edge($side) + $gap + $half)}]
-            set edge($side) [expr {$edge($side) + $gap + 2 * $half}]
+            set x [expr {$side * ($edge($side) + $space + $half)}]
+            set edge($side) [expr {$edge($side) + $space + 2 * $half}]
         }
         set offset($row,[incr index]) $x
         set extent [expr {max($extent, $edge(-1), $edge(1))}]
@@ -215,6 +230,7 @@ set xstring [expr {$axis + $bodyx - 0.4}]
 
 set lastrow [expr {$yres + $bodyy + 1.17}]
 set tracks {}
+set across {}             ;# rail tracks drawn over the full width
 set rowbottom {}
 set rownames [dict keys $rows]
 for {set c 0} {$c < [llength $channels]} {incr c} {
@@ -224,16 +240,18 @@ for {set c 0} {$c < [llength $channels]} {incr c} {
         foreach net $nets {
             if {$group == 1 && $net eq [lindex $channels $c 0 end] && $net eq [lindex $nets 0]
                 && ![info exists track($c,1,$net)]} {
-                set track($c,1,$net) $track($c,0,$net)
+                set track($c,1,$net) [expr {$y - $pitch}]
                 continue
             }
             # gates take the lowest track of their net, drains and sources the highest
             set pair [split $net /]
-            foreach half $pair side [expr {[llength $pair] > 1 ? {-1 1} : {0}}] {
+            set sides [lindex {{} 0 {-1 1} {-1 0 1}} [llength $pair]]
+            foreach half $pair side $sides {
                 if {$group == 1 || ![info exists track($c,$group,$half)]} {
                     set track($c,$group,$half) $y
                 }
                 lappend tracks [list $c $group $half $y $side]
+                if {[llength $pair] == 1 && $half in $rails} {lappend across $c,$group,$half}
             }
             set y [expr {$y + $pitch}]
         }
@@ -307,7 +325,7 @@ foreach x0 [list 0.3 [expr {$width - 0.9}]] {
     rect m1 [expr {$x0 + 0.02}] [expr {$ynwell + 0.52}] [expr {$x0 + 0.58}] [expr {$height - 1.12}]
     foreach record $tracks {
         lassign $record c group net y
-        if {$net eq "VSSA" || $net eq "VDDA"} {
+        if {$net in {VSSA VDDA} && "$c,$group,$net" in $across} {
             stack [expr {$x0 + 0.3}] $y 1 3
         }
     }
@@ -333,7 +351,7 @@ label_port RHI m4 $xedge [expr {$height - 0.1}]
 rect m4 0.45 [expr {$yhigh - 0.15}] 0.75 $height
 foreach record $tracks {
     lassign $record c group net y
-    if {$net eq "VSSA"} {cut via3 0.6 $y}
+    if {$net eq "VSSA" && "$c,$group,$net" in $across} {cut via3 0.6 $y}
 }
 
 # CAPACITORS
@@ -397,7 +415,7 @@ foreach {net dx} $columns {
 foreach record $tracks {
     lassign $record c group net y side
     set key $c,$group,$net
-    if {$net in $rails} {
+    if {$key in $across} {
         set x1 0
         set x2 $width
     } elseif {$side != 0} {
@@ -421,6 +439,16 @@ foreach record $tracks {
         set x1 [expr {$middle - $half}]
         set x2 [expr {$middle + $half}]
     }
+
+    # segments that share a track keep the Metal3 space
+    if {[info exists drawn($y)]} {
+        foreach {other left right} $drawn($y) {
+            if {$x1 < $right + 0.21 && $left < $x2 + 0.21} {
+                error "$net and $other are too close on one track of channel $c"
+            }
+        }
+    }
+    lappend drawn($y) $net $x1 $x2
     rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
@@ -431,6 +459,7 @@ foreach key [lsort [array names track]] {
     if {$net in {VINP VINN REFP REFN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN OUTP OUTN VDDA VSSA}
         && $net ni $labelled} {
         if {$net in $rails} {
+            if {$key ni $across} continue
             set x 0.3
         } else {
             set x [lindex [lsort -real $reach($key)] 0]
