@@ -48,6 +48,11 @@ Xwire7 phi8b 0 cparasitic C=300f
 Xwire8 vinp 0 cparasitic C=300f
 Xwire9 vinn 0 cparasitic C=300f
 
+* OPERATING POINT
+* The latch and the phase lines get hints of their autozero state, without which the operating
+* point of some mismatch samples fails at slow_cold.
+.nodeset v(q)=0 v(qb)={vdd} v(phi1b)=0 v(phi2b)={vdd} v(phi2xp)=0 v(phi2xn)=0 v(phi7b)={vdd} v(phi8b)=0
+
 * SEARCH
 * The decision is the sign of Y-X at the end of the second comparison, so that an input
 * too close to resolve in time still counts on its own side rather than leaving the latch

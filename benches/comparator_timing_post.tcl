@@ -1,64 +1,169 @@
 namespace eval timing {
-    # switch: its devices in adc_slice, and the threshold table of each device
+    # switch: its device in adc_slice, and the threshold table of that device
     variable switches {
-        s1 {S1N s1n S1P s1p} s2 {S2N s1n S2P s1p} s3 {S3N s3n S3P s3p} s4 {S4N s3n S4P s3p}
-        s5 {S5 s5} s6 {S6 s5} s7 {S7 s7} s8 {S8 s8}
+        s1 {S1 s1} s2 {S2 s1} s3 {S3 s3} s4 {S4 s3} s5 {S5 s5} s6 {S6 s5} s7 {S7 s7} s8 {S8 s8}
     }
-    # top-level net of each adc_slice port, for slices 1, 32 and 63 of the deck
-    variable ports {VINP vinp VINN vinn PHI1 phi1 PHI1B phi1b PHI2 phi2 PHI2B phi2b PHI7B phi7b PHI8B phi8b}
-    variable taps {1 {tap1 tap63} 32 {tap32 tap32} 63 {tap63 tap1}}
+    variable tables {s1 s3 s5 s7 s8}
 }
 
-# SLICE NETLIST
-# Nodes and type of every switch device, from the adc_slice subcircuit that was simulated,
-# so that a change of wiring in the slice is measured and not assumed.
-proc timing::read_devices {path} {
+# NETLISTS
+# SPICE lines with continuations joined and comments dropped
+proc timing::spice_lines {path} {
     set channel [open $path]
-    set inside 0
-    set devices [dict create]
-    set ports {}
+    set lines {}
     while {[gets $channel line] >= 0} {
-        if {[regexp -nocase {^\.subckt\s+adc_slice\s+(.*)$} $line -> names]} {
-            set inside 1
-            set ports [string toupper $names]
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        if {$inside && [regexp -nocase {^\.ends} $line]} {
-            break
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                close $channel
+                error "$path starts with a continuation line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
         }
-        if {$inside && [regexp -nocase {^x(s\d[np]?)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s} $line -> name drain gate source body model]} {
-            dict set devices [string toupper $name] [list [expr {[string match -nocase *nmos $model] ? "nmos" : "pmos"}] $gate $drain $source]
-        }
+        lappend lines $line
     }
     close $channel
-    if {$ports eq ""} {
-        error "no adc_slice subcircuit in $path"
-    }
-    return [list $ports $devices]
+    return $lines
 }
 
-# Waveform name of a slice node: ports map to the deck's nets, the rest to xsliceK.node.
-proc timing::wave_name {slice ports node} {
-    variable taps
-    set node [string toupper $node]
-    if {$node eq "REFP"} {
-        return [lindex [dict get $taps $slice] 0]
+# Nodes, name and model of an instance line, without its parameters
+proc timing::instance_fields {line} {
+    set fields {}
+    foreach word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend fields [string tolower $word]
     }
-    if {$node eq "REFN"} {
-        return [lindex [dict get $taps $slice] 1]
-    }
-    if {[dict exists $::timing::ports $node]} {
-        return [dict get $::timing::ports $node]
-    }
-    if {$node in $ports} {
-        error "port $node of adc_slice drives a switch and is not probed"
-    }
-    return xslice$slice.[string tolower $node]
+    return $fields
 }
 
-# THRESHOLD TABLE
-# Lines "threshold DEVICE LEVEL VT" from the deck's log, one per reference device.
+# Every subcircuit of cells.spice: its ports, its MOS devices {name model d g s b} and
+# its instances of other subcircuits {name model nodes}.
+proc timing::read_cells {path} {
+    set cells [dict create]
+    set current ""
+    foreach line [spice_lines $path] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
+            set current [string tolower $name]
+            dict set cells $current [dict create ports [instance_fields $rest] devices {} instances {}]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set current ""
+            continue
+        }
+        if {$current eq "" || ![string match -nocase x* $line]} {
+            continue
+        }
+        set fields [instance_fields $line]
+        set model [lindex $fields end]
+        if {[regexp {^sg13_(lv|hv)_[np]mos$} $model]} {
+            if {[llength $fields] != 6} {
+                error "MOS device [lindex $fields 0] of $current does not have four nodes"
+            }
+            dict with cells $current {
+                lappend devices [list [lindex $fields 0] $model {*}[lrange $fields 1 4]]
+            }
+        } else {
+            dict with cells $current {
+                lappend instances [list [lindex $fields 0] $model [lrange $fields 1 end-1]]
+            }
+        }
+    }
+    if {![dict size $cells]} {
+        error "no subcircuit in $path"
+    }
+    return $cells
+}
+
+# Top-level instances of the deck that was run: name -> {model nodes}
+proc timing::read_deck {path} {
+    set instances [dict create]
+    set depth 0
+    set control 0
+    foreach line [spice_lines $path] {
+        if {[regexp -nocase {^\.subckt} $line]} {
+            incr depth
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            incr depth -1
+        } elseif {[regexp -nocase {^\.control} $line]} {
+            set control 1
+        } elseif {[regexp -nocase {^\.endc} $line]} {
+            set control 0
+        } elseif {$depth == 0 && !$control && [string match -nocase x* $line]} {
+            set fields [instance_fields $line]
+            dict set instances [lindex $fields 0] [list [lindex $fields end] [lrange $fields 1 end-1]]
+        }
+    }
+    return $instances
+}
+
+# Waveform name of every node of an instance: ports take the nets they are wired to,
+# inner nodes are prefixed with the instance path, and ground stays 0.
+proc timing::node_map {cells model nets path} {
+    if {![dict exists $cells $model]} {
+        error "no subcircuit $model for $path"
+    }
+    set ports [dict get $cells $model ports]
+    if {[llength $ports] != [llength $nets]} {
+        error "$path has [llength $nets] nodes, $model has [llength $ports] ports"
+    }
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    return $map
+}
+
+proc timing::wave_of {map path node} {
+    if {$node eq "0"} {
+        return 0
+    }
+    if {[dict exists $map $node]} {
+        return [dict get $map $node]
+    }
+    return $path.$node
+}
+
+# Every MOS device under a top-level instance, with the waveform names of its nodes:
+# {path model drain gate source body}. Passives of the kit are left out, and any other
+# instance must be a subcircuit of cells.spice.
+proc timing::flatten {cells deck instance} {
+    set instance [string tolower $instance]
+    if {![dict exists $deck $instance]} {
+        error "the deck has no instance $instance"
+    }
+    lassign [dict get $deck $instance] model nets
+    return [flatten_cell $cells $model $nets $instance]
+}
+
+proc timing::flatten_cell {cells model nets path} {
+    set map [node_map $cells $model $nets $path]
+    set result {}
+    foreach device [dict get $cells $model devices] {
+        lassign $device name kind drain gate source body
+        lappend result [list $path.$name $kind {*}[lmap node [list $drain $gate $source $body] {wave_of $map $path $node}]]
+    }
+    foreach child [dict get $cells $model instances] {
+        lassign $child name child_model child_nodes
+        if {[regexp {^(cap_\w+|rppd|rhigh|rsil|cparasitic)$} $child_model]} {
+            continue
+        }
+        set child_nets [lmap node $child_nodes {wave_of $map $path $node}]
+        lappend result {*}[flatten_cell $cells $child_model $child_nets $path.$name]
+    }
+    return $result
+}
+
+# RUN LOG
+# Lines "threshold DEVICE LEVEL VT", one per reference device
 proc timing::read_thresholds {path} {
+    variable tables
     set channel [open $path]
     set table [dict create]
     while {[gets $channel line] >= 0} {
@@ -73,7 +178,7 @@ proc timing::read_thresholds {path} {
         dict lappend table $device [list $level $value]
     }
     close $channel
-    foreach device {s1n s1p s3n s3p s5 s7 s8} {
+    foreach device $tables {
         if {![dict exists $table $device]} {
             error "no threshold for $device in $path"
         }
@@ -82,21 +187,47 @@ proc timing::read_thresholds {path} {
     return $table
 }
 
-proc timing::read_windows {path} {
+# Cycle starts ("window CYCLE TIME") and the requests of the deck:
+# order CYCLE INSTANCE, memory INSTANCE CYCLE, stress INSTANCE CYCLE,
+# track CYCLE LEVEL LINE PLATE rise|fall
+proc timing::read_plan {path} {
     set channel [open $path]
-    set windows [dict create]
+    set plan [dict create windows {} order {} memory {} stress {} track {}]
     while {[gets $channel line] >= 0} {
-        if {[regexp {^window (\d+) (\S+)\s*$} $line -> cycle start] && [string is double -strict $start]} {
-            dict set windows $cycle $start
+        if {[regexp {^window (\d+) (\S+)\s*$} $line -> cycle start]} {
+            if {![string is double -strict $start]} {
+                close $channel
+                error "unreadable window line: $line"
+            }
+            dict set plan windows $cycle $start
+        } elseif {[regexp {^(order|memory|stress) (\S+) (\S+)\s*$} $line -> kind first second]} {
+            dict lappend plan $kind [list $first $second]
+        } elseif {[regexp {^track (\d+) (\S+) (\S+) (\S+) (rise|fall)\s*$} $line -> cycle level wire plate edge]} {
+            if {![string is double -strict $level]} {
+                close $channel
+                error "unreadable track line: $line"
+            }
+            dict lappend plan track [list $cycle $level $wire $plate $edge]
         }
     }
     close $channel
-    foreach cycle {2 3 4} {
-        if {![dict exists $windows $cycle]} {
-            error "no start time for cycle $cycle in $path"
+    foreach kind {order memory stress track} {
+        if {![llength [dict get $plan $kind]]} {
+            error "no $kind lines in $path"
         }
     }
-    return $windows
+    return $plan
+}
+
+proc timing::cycle_start {plan cycle} {
+    if {![dict exists $plan windows $cycle]} {
+        error "no start time for cycle $cycle"
+    }
+    return [dict get $plan windows $cycle]
+}
+
+proc timing::cycle_end {plan cycle} {
+    return [cycle_start $plan [expr {$cycle + 1}]]
 }
 
 # Linear in the node voltage between reference levels, held beyond the ends.
@@ -132,11 +263,8 @@ proc timing::read_waves {path} {
         close $channel
         error "$path does not start with a time column"
     }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
     set count [llength $names]
+    set rows {}
     set row 0
     while {[gets $channel line] >= 0} {
         if {[string trim $line] eq ""} {
@@ -147,26 +275,46 @@ proc timing::read_waves {path} {
             close $channel
             error "$path row $row has [llength $line] values, expected $count"
         }
-        foreach name $names value $line {
+        foreach value $line {
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 close $channel
                 error "$path row $row: $value is not a number"
             }
-            dict lappend columns $name $value
         }
+        lappend rows $line
     }
     close $channel
     if {$row < 2} {
         error "$path holds no waveform"
     }
+    set columns [dict create]
+    set index 0
+    foreach name $names {
+        dict set columns $name [lmap line $rows {lindex $line $index}]
+        incr index
+    }
     return $columns
 }
 
 proc timing::column {waves name} {
+    if {$name eq "0"} {
+        return [lrepeat [llength [dict get $waves time]] 0.0]
+    }
     if {![dict exists $waves $name]} {
         error "waveform $name is missing"
     }
     return [dict get $waves $name]
+}
+
+# First index at or after time
+proc timing::index_from {times time} {
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $times $i] >= $time} {
+            return $i
+        }
+    }
+    return $count
 }
 
 proc timing::value_at {waves name time} {
@@ -176,21 +324,39 @@ proc timing::value_at {waves name time} {
     if {$time < [lindex $times 0] || $time > [lindex $times $last]} {
         error "time $time is outside the waveform"
     }
-    for {set i 1} {$i <= $last} {incr i} {
-        set t1 [lindex $times $i]
-        if {$t1 >= $time} {
-            set t0 [lindex $times [expr {$i - 1}]]
-            set v0 [lindex $values [expr {$i - 1}]]
-            set v1 [lindex $values $i]
-            if {$t1 == $t0} {
-                return $v1
-            }
-            return [expr {$v0 + ($time - $t0) / ($t1 - $t0) * ($v1 - $v0)}]
-        }
+    set i [expr {max(1, [index_from $times $time])}]
+    set t0 [lindex $times [expr {$i - 1}]]
+    set t1 [lindex $times $i]
+    set v0 [lindex $values [expr {$i - 1}]]
+    set v1 [lindex $values $i]
+    if {$t1 == $t0} {
+        return $v1
     }
+    return [expr {$v0 + ($time - $t0) / ($t1 - $t0) * ($v1 - $v0)}]
 }
 
-# CONDUCTION
+# Crossings of level in one direction between from and to, interpolated
+proc timing::crossings {waves name level edge from to} {
+    set times [column $waves time]
+    set values [column $waves $name]
+    set found {}
+    set count [llength $times]
+    for {set i [expr {max(1, [index_from $times $from])}]} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 > $to} {
+            break
+        }
+        set v0 [expr {[lindex $values [expr {$i - 1}]] - $level}]
+        set v1 [expr {[lindex $values $i] - $level}]
+        if {($edge eq "rise" && $v0 < 0 && $v1 >= 0) || ($edge eq "fall" && $v0 > 0 && $v1 <= 0)} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            lappend found [expr {$t0 + $v0 / ($v0 - $v1) * ($t1 - $t0)}]
+        }
+    }
+    return $found
+}
+
+# SWITCH ORDER
 # Overdrive beyond threshold, positive while the switch conducts.
 proc timing::nmos_drive {table device gate a b} {
     set low [expr {min($a, $b)}]
@@ -203,12 +369,11 @@ proc timing::pmos_drive {table device gate a b} {
 }
 
 # switch: list of {type table gate a b} with waveform names, one entry per device
-proc timing::drive {waves table switch i} {
+proc timing::drive {columns table switch i} {
     set best ""
     foreach device $switch {
         lassign $device type key gate a b
-        set values [lmap name [list $gate $a $b] {lindex [column $waves $name] $i}]
-        lassign $values vgate va vb
+        lassign [lmap name [list $gate $a $b] {lindex [dict get $columns $name] $i}] vgate va vb
         if {$type eq "nmos"} {
             set value [nmos_drive $table $key $vgate $va $vb]
         } else {
@@ -221,29 +386,30 @@ proc timing::drive {waves table switch i} {
     return $best
 }
 
-# First time in the window where the switch turns on (close) or off (open).
+# First time in the window where the switch turns on (close), or turns off after having
+# conducted (open). S8 is open when the window starts and closes before it opens again.
 proc timing::event {waves table switch kind from to label} {
     set times [column $waves time]
+    set columns [dict create]
+    foreach device $switch {
+        foreach name [lrange $device 2 4] {
+            dict set columns $name [column $waves $name]
+        }
+    }
     set previous ""
     set previous_time ""
     set count [llength $times]
-    for {set i 0} {$i < $count} {incr i} {
+    for {set i [index_from $times $from]} {$i < $count} {incr i} {
         set time [lindex $times $i]
-        if {$time < $from} {
-            continue
-        }
         if {$time > $to} {
             break
         }
-        set present [drive $waves $table $switch $i]
-        if {$previous eq ""} {
-            if {$kind eq "open" && $present <= 0} {
-                error "switch $label is not conducting at [format %.4g $from] s"
-            }
-            if {$kind eq "close" && $present > 0} {
-                error "switch $label is already conducting at [format %.4g $from] s"
-            }
-        } elseif {($kind eq "open" && $present <= 0) || ($kind eq "close" && $present > 0)} {
+        set present [drive $columns $table $switch $i]
+        if {$previous eq "" && $kind eq "close" && $present > 0} {
+            error "switch $label is already conducting at [format %.4g $from] s"
+        }
+        if {$previous ne "" && (($kind eq "open" && $previous > 0 && $present <= 0)
+                || ($kind eq "close" && $present > 0))} {
             set share [expr {$previous / ($previous - $present)}]
             return [expr {$previous_time + $share * ($time - $previous_time)}]
         }
@@ -253,24 +419,30 @@ proc timing::event {waves table switch kind from to label} {
     error "switch $label does not $kind between [format %.4g $from] and [format %.4g $to] s"
 }
 
-# Event times of one slice in the cycle whose CLK rise is at start.
-proc timing::slice_events {waves table netlist slice start} {
+# Event times of one slice in the cycle whose CLK rise is at start. The switch devices and
+# their nets come from the simulated netlist, so a change of wiring is measured.
+proc timing::slice_events {waves table cells deck instance start} {
     variable switches
-    lassign $netlist ports devices
+    set devices [dict create]
+    foreach device [flatten $cells $deck $instance] {
+        dict set devices [string range [lindex $device 0] [string length $instance.x] end] $device
+    }
     set from [expr {$start - 0.3e-9}]
     set to [expr {$start + 1.6e-9}]
     set events [dict create]
     dict for {name members} $switches {
         set switch {}
         foreach {device key} $members {
+            set device [string tolower $device]
             if {![dict exists $devices $device]} {
-                error "adc_slice has no device $device"
+                error "$instance has no device X[string toupper $device]"
             }
-            lassign [dict get $devices $device] type gate drain source
-            lappend switch [list $type $key {*}[lmap node [list $gate $drain $source] {wave_name $slice $ports $node}]]
+            lassign [dict get $devices $device] path model drain gate source
+            set type [expr {[string match *nmos $model] ? "nmos" : "pmos"}]
+            lappend switch [list $type $key $gate $drain $source]
         }
         set kind [expr {$name in {s1 s2} ? "close" : "open"}]
-        dict set events $name [event $waves $table $switch $kind $from $to "$name of slice $slice"]
+        dict set events $name [event $waves $table $switch $kind $from $to "$name of $instance"]
     }
     return $events
 }
@@ -286,43 +458,158 @@ proc timing::gaps {events} {
         gap_s8_s7_ps [expr {([dict get $events s7] - [dict get $events s8]) * 1e12}]]
 }
 
-# FIGURES
-proc timing::figures {log waves_path netlist_path} {
-    set table [read_thresholds $log]
-    set windows [read_windows $log]
-    set netlist [read_devices $netlist_path]
-    set waves [read_waves $waves_path]
+proc timing::order_figures {waves table cells deck plan} {
     set worst [dict create]
-    foreach cycle {2 3 4} {
-        foreach slice {1 32 63} {
-            set events [slice_events $waves $table $netlist $slice [dict get $windows $cycle]]
-            dict for {name value} [gaps $events] {
-                if {![dict exists $worst $name] || $value < [dict get $worst $name]} {
-                    dict set worst $name $value
-                }
-            }
-            if {$cycle == 2 && $slice == 63} {
-                set slice63 $events
+    foreach request [dict get $plan order] {
+        lassign $request cycle instance
+        set events [slice_events $waves $table $cells $deck $instance [cycle_start $plan $cycle]]
+        dict for {name value} [gaps $events] {
+            if {![dict exists $worst $name] || $value < [dict get $worst $name]} {
+                dict set worst $name $value
             }
         }
     }
-    set figures $worst
-    dict set figures order_margin_ps [expr {min([dict get $worst gap_open_close_ps], [dict get $worst gap_close_s7_ps])}]
+    dict set worst order_margin_ps [expr {min([dict get $worst gap_open_close_ps], [dict get $worst gap_close_s7_ps])}]
+    return $worst
+}
 
-    # Slice 63 sits at its threshold in cycle 2, so P-Q should equal the source difference.
-    foreach {name switch} {pq_error_mv s7 pq_error_s8_mv s8} {
-        set time [dict get $slice63 $switch]
-        set plates [expr {[value_at $waves xslice63.p $time] - [value_at $waves xslice63.q $time]}]
-        set source [expr {[value_at $waves inps $time] - [value_at $waves inns $time]}]
-        dict set figures $name [expr {1000 * ($plates - $source)}]
+# MEMORY
+# Residue of P and Q on their taps at the CLK rise that ends autozero
+proc timing::memory_figures {waves cells deck plan} {
+    set worst 0.0
+    set figures [dict create]
+    foreach request [dict get $plan memory] {
+        lassign $request instance cycle
+        set instance [string tolower $instance]
+        if {![dict exists $deck $instance]} {
+            error "the deck has no instance $instance"
+        }
+        lassign [dict get $deck $instance] model nets
+        set map [node_map $cells $model $nets $instance]
+        set time [cycle_start $plan $cycle]
+        set largest 0.0
+        foreach {plate tap} {p refp q refn} {
+            if {![dict exists $map $tap]} {
+                error "$model has no port [string toupper $tap]"
+            }
+            set residue [expr {1000 * ([value_at $waves [wave_of $map $instance $plate] $time]
+                - [value_at $waves [dict get $map $tap] $time])}]
+            if {abs($residue) > abs($largest)} {
+                set largest $residue
+            }
+        }
+        dict set figures memory_[regsub {^xslice} $instance {}]_mv $largest
+        set worst [expr {max($worst, abs($largest))}]
     }
+    dict set figures memory_mv $worst
     return $figures
 }
 
+# TRACK DELAY
+# The kick when S1 and S2 close makes a line cross more than once, so its last crossing
+# before the CLK fall is taken, and the plate's first crossing from 0.2 ns before it.
+proc timing::track_figures {waves plan} {
+    set figures [dict create]
+    set delays {}
+    foreach request [dict get $plan track] {
+        lassign $request cycle level wire plate edge
+        set start [cycle_start $plan $cycle]
+        set half [expr {([cycle_end $plan $cycle] - $start) / 2}]
+        set from [expr {$start + 0.6e-9}]
+        set to [expr {$start + $half}]
+        set lines [crossings $waves $wire $level $edge $from $to]
+        if {![llength $lines]} {
+            error "$wire does not $edge through $level V in cycle $cycle"
+        }
+        set line [lindex $lines end]
+        set plates [crossings $waves $plate $level $edge [expr {$line - 0.2e-9}] $to]
+        if {![llength $plates]} {
+            error "$plate does not follow $wire through $level V in cycle $cycle"
+        }
+        set delay [expr {([lindex $plates 0] - $line) * 1e12}]
+        dict set figures track_delay_[string map {. {}} [format %.1f $level]]_ps $delay
+        lappend delays $delay
+    }
+    dict set figures track_spread_ps [expr {[tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays]}]
+    return $figures
+}
+
+# GATE STRESS
+# Largest gate-source or gate-drain voltage of every MOS device of the instance over the cycle
+proc timing::stress {waves devices from to} {
+    set times [column $waves time]
+    set first [index_from $times $from]
+    set last [expr {[index_from $times $to] - 1}]
+    if {$first >= $last} {
+        error "no waveform between [format %.4g $from] and [format %.4g $to] s"
+    }
+    set worst [list 0.0 "" ""]
+    foreach device $devices {
+        lassign $device path model drain gate source
+        set gates [lrange [column $waves $gate] $first $last]
+        foreach {terminal node} [list source $source drain $drain] {
+            if {$node eq $gate} {
+                continue
+            }
+            foreach vg $gates vt [lrange [column $waves $node] $first $last] {
+                set value [expr {abs($vg - $vt)}]
+                if {$value > [lindex $worst 0]} {
+                    set worst [list $value $path $terminal]
+                }
+            }
+        }
+    }
+    return $worst
+}
+
+proc timing::stress_figures {waves cells deck plan} {
+    set figures [dict create]
+    set worst [list 0.0 "" ""]
+    foreach request [dict get $plan stress] {
+        lassign $request instance cycle
+        set devices [flatten $cells $deck $instance]
+        if {![llength $devices]} {
+            error "$instance holds no MOS device"
+        }
+        set result [stress $waves $devices [cycle_start $plan $cycle] [cycle_end $plan $cycle]]
+        set name gate_stress_[string tolower $instance]_v
+        if {![dict exists $figures $name] || [lindex $result 0] > [dict get $figures $name]} {
+            dict set figures $name [lindex $result 0]
+        }
+        if {[lindex $result 0] > [lindex $worst 0]} {
+            set worst $result
+        }
+    }
+    dict set figures gate_stress_v [lindex $worst 0]
+    dict set figures gate_stress_device [lrange $worst 1 2]
+    return $figures
+}
+
+# FIGURES
+proc timing::figures {directory} {
+    set log [file join $directory run.log]
+    set table [read_thresholds $log]
+    set plan [read_plan $log]
+    set cells [read_cells [file join $directory cells.spice]]
+    set deck [read_deck [file join $directory run.sp]]
+    set waves [read_waves [file join $directory timing_waves.txt]]
+    return [dict merge \
+        [order_figures $waves $table $cells $deck $plan] \
+        [memory_figures $waves $cells $deck $plan] \
+        [track_figures $waves $plan] \
+        [stress_figures $waves $cells $deck $plan]]
+}
+
 proc timing::main {directory} {
-    set figures [figures [file join $directory run.log] [file join $directory timing_waves.txt] [file join $directory cells.spice]]
-    foreach name {order_margin_ps gap_open_close_ps gap_close_s7_ps gap_close_s8_ps gap_s8_s7_ps pq_error_mv pq_error_s8_mv} {
-        puts [format "%s = %.2f" $name [dict get $figures $name]]
+    set figures [figures $directory]
+    dict for {name value} $figures {
+        if {$name eq "gate_stress_device"} {
+            puts "largest gate stress on [lindex $value 0], gate to [lindex $value 1]"
+        } elseif {[string match gate_stress* $name]} {
+            puts [format "%s = %.3f" $name $value]
+        } else {
+            puts [format "%s = %.2f" $name $value]
+        }
     }
 }
 

@@ -48,6 +48,11 @@ Xwire7 phi8b 0 cparasitic C=300f
 Xwire8 vinp 0 cparasitic C=300f
 Xwire9 vinn 0 cparasitic C=300f
 
+* OPERATING POINT
+* The latch and the phase lines get hints of their autozero state, without which the operating
+* point of some mismatch samples fails at slow_cold.
+.nodeset v(q)=0 v(qb)={vdd} v(phi1b)=0 v(phi2b)={vdd} v(phi2xp)=0 v(phi2xn)=0 v(phi7b)={vdd} v(phi8b)=0
+
 * SEARCH
 * A threshold shift of 5 mV on M1 (delvto of the PSP instance) stands for a gate-referred pair
 * offset. The input threshold is found by bisection, as in comparator_offset, with and without

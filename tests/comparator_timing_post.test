@@ -6,10 +6,11 @@ source [file join $root benches comparator_timing_post.tcl]
 set scratch [makeDirectory comparator_timing_post]
 
 # SYNTHETIC RUN
-# Cycles 2, 3 and 4 start at 2, 4 and 6 ns. Every node sits at 0.6 V and X, Y at 0.55 V, and every
-# threshold is 0.3 V, so S3 to S6 open, S1 and S2 close and S8 and S7 open where their
-# gates cross 0.9, 0.3, 0.85 and 0.85 V. With edges of 120 ps that is 130 ps (S3, S4),
-# 135 ps (S5, S6), 390 ps (S1, S2), 535 ps (S8) and 735 ps (S7) after the cycle start.
+# Cycles 1 to 4 start at 2, 4, 6 and 8 ns and cycle 5 at 10 ns. Every node sits at 0.6 V
+# and X, Y at 0.55 V, and every threshold is 0.3 V. PHI1X falls from 1.8 V and PHI2XP,
+# PHI2XN rise to 1.8 V with 120 ps edges, PHI8B pulses high from 0.3 to 0.62 ns and PHI7B
+# falls at 0.7 ns. S3, S4 open at 160 ps, S5, S6 at 163.3 ps, S1, S2 close at 360 ps,
+# S8 opens at 535 ps and S7 at 735 ps after the cycle start.
 
 # times in ns relative to the cycle start, values in V
 proc edges {relative points} {
@@ -31,67 +32,94 @@ proc edges {relative points} {
 
 # Each cycle runs from 1 ns before its start to 1 ns after, so the lines step back at the
 # boundary, after every event.
-proc phases {shift} {
+proc phases {shift s7} {
     dict create \
-        phi1 {-1 1.2 0.1 1.2 0.22 0} \
-        phi2 [list -1 0 [expr {0.3 + $shift}] 0 [expr {0.42 + $shift}] 1.2] \
-        phi8b {-1 1.2 0.5 1.2 0.62 0} \
-        phi7b {-1 1.2 0.7 1.2 0.82 0}
+        phi1x {-1 1.8 0.1 1.8 0.22 0} \
+        phi2xp [list -1 0 [expr {0.3 + $shift}] 0 [expr {0.42 + $shift}] 1.8] \
+        phi8b {-1 0 0.3 0 0.42 1.2 0.5 1.2 0.62 0} \
+        phi7b [list -1 1.2 [expr {0.7 + $s7}] 1.2 [expr {0.82 + $s7}] 0]
 }
 
-# options: shift {START NS} moves the PHI2 rise of the cycle that starts at START ns,
-# level {SLICE V} sets X and Y of one slice, s7 NS moves the PHI7B fall of every cycle,
-# drop NODE leaves a node out and garble 1 spoils one value
+# Narrow triangle of 20 ps base
+proc spike {time center height} {
+    set distance [expr {abs($time - $center)}]
+    if {$distance >= 10e-12} {
+        return 0.0
+    }
+    return [expr {$height * (1 - $distance / 10e-12)}]
+}
+
+# options: shift {CYCLE NS} moves the PHI2XP rise of one cycle, level {SLICE V} sets X and
+# Y of one slice, s7 NS moves the PHI7B fall, memory {NODE MV ...} offsets nodes at the
+# cycle 2 and cycle 4 starts, track {DELAY04 DELAY08 DELAY06} sets the plate delays in ps,
+# spike {NODE NS V ...} adds spikes, drop NODE leaves a node out and garble 1 spoils a value
 proc write_run {directory args} {
-    array set option {shift {} level {} s7 0 drop {} garble 0}
+    array set option {shift {} level {} s7 0 memory {} track {10 30 20} spike {} drop {} garble 0}
     array set option $args
-    set names {time phi1 phi1b phi2 phi2b phi7b phi8b vinp vinn inps inns tap1 tap32 tap63}
+    set names {time clk phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vinp vinn vbn vdda vddclock
+        tap1 tap32 tap63 outp1 outn1 outp63 outn63 xclock.ckb xclock.boot
+        line04 plate04 line08 plate08 line06 plate06}
     foreach slice {1 32 63} {
         foreach node {p q g1 g2 x y} {
             lappend names xslice$slice.$node
         }
     }
+    foreach slice {1 63} {
+        foreach node {cs xb yb} {
+            lappend names xslice$slice.$node
+        }
+    }
     set names [lsearch -all -inline -not -exact $names $option(drop)]
+    lassign $option(track) delay04 delay08 delay06
     set channel [open [file join $directory timing_waves.txt] w]
     puts $channel [join [lmap name $names {expr {$name eq "time" ? $name : "v($name)"}}] " "]
-    for {set step 0} {$step <= 8000} {incr step} {
-        set time [expr {$step * 1e-12}]
-        set cycle [expr {max(2, min(6, 2 * int(($time * 1e9 + 1) / 2)))}]
-        set relative [expr {$time * 1e9 - $cycle}]
+    for {set step 0} {$step <= 2625} {incr step} {
+        set time [expr {$step * 4e-12}]
+        set ns [expr {$time * 1e9}]
+        set cycle [expr {max(1, min(5, int(($ns + 1) / 2)))}]
+        set relative [expr {$ns - 2 * $cycle}]
         set shift 0
         if {[llength $option(shift)] && [lindex $option(shift) 0] == $cycle} {
             set shift [lindex $option(shift) 1]
         }
-        set wave [phases $shift]
-        dict set wave phi7b [lmap {t v} [dict get $wave phi7b] {list [expr {$t > 0.6 && $t < 1 ? $t + $option(s7) : $t}] $v}]
-        dict set wave phi7b [concat {*}[dict get $wave phi7b]]
+        set wave [phases $shift $option(s7)]
         set row {}
         foreach name $names {
             switch -glob -- $name {
                 time { set value $time }
-                phi1 - phi2 - phi7b - phi8b { set value [edges $relative [dict get $wave $name]] }
-                phi1b { set value [expr {1.2 - [edges $relative [dict get $wave phi1]]}] }
-                phi2b { set value [expr {1.2 - [edges $relative [dict get $wave phi2]]}] }
-                inps { set value 0.625 }
-                inns { set value 0.575 }
+                phi1x - phi2xp - phi7b - phi8b { set value [edges $relative [dict get $wave $name]] }
+                phi2xn { set value [edges $relative [dict get $wave phi2xp]] }
+                phi1b { set value [expr {1.2 - [edges $relative [dict get $wave phi1x]] / 1.5}] }
+                phi2b { set value [expr {1.2 - [edges $relative [dict get $wave phi2xp]] / 1.5}] }
+                clk - vdda - vddclock { set value 1.2 }
+                xclock.boot { set value 1.2 }
+                line04 { set value [expr {0.4 + 0.1 * ($ns - 6.8)}] }
+                plate04 { set value [expr {0.4 + 0.1 * ($ns - 6.8 - $delay04 * 1e-3)}] }
+                line08 { set value [expr {0.8 - 0.1 * ($ns - 6.8)}] }
+                plate08 { set value [expr {0.8 - 0.1 * ($ns - 6.8 - $delay08 * 1e-3)}] }
+                line06 { set value [expr {0.6 + 0.1 * ($ns - 8.8)}] }
+                plate06 { set value [expr {0.6 + 0.1 * ($ns - 8.8 - $delay06 * 1e-3)}] }
                 xslice*.x - xslice*.y {
                     set value 0.55
                     if {[llength $option(level)] && "xslice[lindex $option(level) 0]" eq [lindex [split $name .] 0]} {
                         set value [lindex $option(level) 1]
                     }
                 }
-                xslice63.p {
-                    # P of slice 63 drifts up at 0.1 V/ns after S1 closes in cycle 2
-                    set value 0.6
-                    if {$cycle == 2 && $relative > 0.45} {
-                        set value [expr {0.6 + 0.1 * ($relative - 0.45)}]
-                    }
-                }
                 default { set value 0.6 }
+            }
+            foreach {node offset} $option(memory) {
+                if {$node eq $name && (abs($ns - 4) < 0.05 || abs($ns - 8) < 0.05)} {
+                    set value [expr {$value + $offset * 1e-3}]
+                }
+            }
+            foreach {node center height} $option(spike) {
+                if {$node eq $name} {
+                    set value [expr {$value + [spike $time [expr {$center * 1e-9}] $height]}]
+                }
             }
             lappend row [format %.9g $value]
         }
-        if {$option(garble) && $step == 4000} {
+        if {$option(garble) && $step == 1000} {
             lset row 3 nan
         }
         puts $channel [join $row " "]
@@ -99,60 +127,105 @@ proc write_run {directory args} {
     close $channel
 }
 
+# options: skip DEVICE leaves a threshold table out, windows {CYCLE TIME ...},
+# plan LINES replaces the requests
 proc write_log {directory args} {
-    array set option {skip {} windows {2 2e-9 3 4e-9 4 6e-9}}
+    set requests {}
+    foreach cycle {2 3 4} {
+        foreach slice {xslice1 xslice32 xslice63} {
+            lappend requests "order $cycle $slice"
+        }
+    }
+    lappend requests "memory xslice63 2" "memory xslice1 4" \
+        "stress xslice63 1" "stress xclock 1" "stress xslice1 4" "stress xclock 4" \
+        "track 3 0.4 line04 plate04 rise" "track 3 0.8 line08 plate08 fall" "track 4 0.6 line06 plate06 rise"
+    array set option [list skip {} windows {1 2e-9 2 4e-9 3 6e-9 4 8e-9 5 10e-9} plan $requests]
     array set option $args
     set channel [open [file join $directory run.log] w]
     puts $channel "threshold garbage line"
-    foreach device {s1n s1p s3n s3p} {
+    foreach device {s1 s3 s5 s7 s8} {
         if {$device eq $option(skip)} {
             continue
         }
-        foreach level {0.40625 0.6 0.79375} {
+        foreach level {0.2 0.4 0.6 0.8 1.0} {
             puts $channel "threshold $device $level 0.3"
-        }
-    }
-    foreach device {s5 s7 s8} {
-        if {$device ne $option(skip)} {
-            puts $channel "threshold $device 0.55 0.3"
         }
     }
     foreach {cycle start} $option(windows) {
         puts $channel "window $cycle $start"
     }
+    puts $channel [join $option(plan) \n]
     close $channel
 }
 
-# options: s7 NET puts the gate of S7 on NET, drop DEVICE leaves a device out
-proc write_netlist {directory args} {
-    array set option {s7 PHI7B drop {} subckt adc_slice}
+# options: s7 NET puts the gate of S7 on NET, drop DEVICE leaves a device out,
+# subckt NAME renames the slice, extra LINES adds lines to the clock generator
+proc write_cells {directory args} {
+    array set option {s7 PHI7B drop {} subckt adc_slice extra {}}
     array set option $args
-    set lines [list ".subckt $option(subckt) VINP VINN REFP REFN RLO RHI PHI1 PHI1B PHI2 PHI2B PHI7B PHI8B OUTP OUTN VDDA VSSA"]
+    set lines [list ".subckt $option(subckt) VINP VINN REFP REFN RLO RHI PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN OUTP OUTN VDDA VSSA"]
+    lappend lines "*.PININFO VINP:I VINN:I"
     foreach device [list \
-        "XS1N VINP PHI2 P VSSA sg13_lv_nmos" "XS1P P PHI2B VINP VDDA sg13_lv_pmos" \
-        "XS2N VINN PHI2 Q VSSA sg13_lv_nmos" "XS2P Q PHI2B VINN VDDA sg13_lv_pmos" \
-        "XS3N REFP PHI1 P VSSA sg13_lv_nmos" "XS3P P PHI1B REFP VDDA sg13_lv_pmos" \
-        "XS4N REFN PHI1 Q VSSA sg13_lv_nmos" "XS4P Q PHI1B REFN VDDA sg13_lv_pmos" \
-        "XS5 G1 PHI1 X VSSA sg13_lv_nmos" "XS6 G2 PHI1 Y VSSA sg13_lv_nmos" \
-        "XS7 X $option(s7) Y VSSA sg13_lv_nmos" "XS8 X PHI8B Y VSSA sg13_lv_nmos"] {
+        "XS1 VINP PHI2XP P VSSA sg13_lv_nmos" "XS2 VINN PHI2XN Q VSSA sg13_lv_nmos" \
+        "XS1D P PHI2B P VSSA sg13_lv_nmos" "XS2D Q PHI2B Q VSSA sg13_lv_nmos" \
+        "XS3 REFP PHI1X P VSSA sg13_lv_nmos" "XS4 REFN PHI1X Q VSSA sg13_lv_nmos" \
+        "XM1 X G1 CS VSSA sg13_lv_nmos" "XM2 Y G2 CS VSSA sg13_lv_nmos" "XM5 CS VBN VSSA VSSA sg13_lv_nmos" \
+        "XM3 X Y VDDA VDDA sg13_lv_pmos" "XM4 Y X VDDA VDDA sg13_lv_pmos" \
+        "XS5 G1 PHI1X X VSSA sg13_lv_nmos" "XS6 G2 PHI1X Y VSSA sg13_lv_nmos" \
+        "XS5D G1 PHI1B G1 VSSA sg13_lv_nmos" "XS6D G2 PHI1B G2 VSSA sg13_lv_nmos" \
+        "XS7 X $option(s7) Y VSSA sg13_lv_nmos" "XS8 X PHI8B Y VSSA sg13_lv_nmos" \
+        "XN1P XB X VDDA VDDA sg13_lv_pmos" "XN1N XB X VSSA VSSA sg13_lv_nmos" \
+        "XN2P YB Y VDDA VDDA sg13_lv_pmos" "XN2N YB Y VSSA VSSA sg13_lv_nmos" \
+        "XN3P OUTN XB VDDA VDDA sg13_lv_pmos" "XN3N OUTN XB VSSA VSSA sg13_lv_nmos" \
+        "XN4P OUTP YB VDDA VDDA sg13_lv_pmos" "XN4N OUTP YB VSSA VSSA sg13_lv_nmos"] {
         if {[lindex $device 0] ne $option(drop)} {
             lappend lines "$device w=1u l=0.13u ng=1 m=1"
         }
     }
-    lappend lines ".ends"
+    lappend lines "XC1 G1 P cap_cmim w=6.3e-6 l=6.3e-6 m=1" "XRSEG RHI RLO VSSA rppd w=20e-6 l=0.5e-6 m=1 b=0" ".ends"
+    lappend lines ".subckt inverter A Y VDDA VSSA" \
+        "XMN Y A VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
+        "XMP Y A VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1" ".ends"
+    lappend lines ".subckt clock_gen CLK VINP VINN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VDDA VSSA" \
+        "XINV CLK ckb VDDA VSSA inverter" \
+        "XMB PHI2XP boot VINP VSSA sg13_lv_nmos w=1u l=0.13u ng=1" "+ m=1" \
+        "XCB boot VSSA cap_cmim w=5e-6 l=5e-6 m=1" {*}$option(extra) ".ends"
     set channel [open [file join $directory cells.spice] w]
     puts $channel [join $lines \n]
     close $channel
 }
 
+proc write_deck {directory args} {
+    array set option {drop {}}
+    array set option $args
+    set lines [list "* comparator_timing" ".include cells.spice"]
+    foreach {name nets} {
+        Xslice1 {vinp vinn tap1 tap63 vrefn tap1 phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp1 outn1 vdda 0}
+        Xslice32 {vinp vinn tap32 tap32 tap31 tap32 phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp32 outn32 vddslice 0}
+        Xslice63 {vinp vinn tap63 tap1 tap62 tap63 phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn outp63 outn63 vdda 0}
+    } {
+        if {$name ne $option(drop)} {
+            lappend lines "$name $nets adc_slice"
+        }
+    }
+    lappend lines "Xgroup1 vinp vinn tap9 tap55 tap9 tap9 phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vbn o1 o2 vdda 0 adc_slice m=15"
+    lappend lines "Xclock clk vinp vinn phi1x phi1b phi2xp phi2xn" "+ phi2b phi7b phi8b vddclock 0 clock_gen"
+    lappend lines ".control" "xslice1 = 1" ".endc" ".end"
+    set channel [open [file join $directory run.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# keys log, run, cells and deck pass options to the writers
 proc figures {args} {
     set directory [file join $::scratch run[incr ::runs]]
     file mkdir $directory
-    write_log $directory {*}[dict get [dict merge {log {}} $args] log]
-    write_run $directory {*}[dict get [dict merge {run {}} $args] run]
-    write_netlist $directory {*}[dict get [dict merge {netlist {}} $args] netlist]
-    return [timing::figures [file join $directory run.log] [file join $directory timing_waves.txt] \
-        [file join $directory cells.spice]]
+    set options [dict merge {log {} run {} cells {} deck {}} $args]
+    write_log $directory {*}[dict get $options log]
+    write_run $directory {*}[dict get $options run]
+    write_cells $directory {*}[dict get $options cells]
+    write_deck $directory {*}[dict get $options deck]
+    return [timing::figures $directory]
 }
 
 proc near {figures name expected {tolerance 0.5}} {
@@ -166,44 +239,54 @@ proc near {figures name expected {tolerance 0.5}} {
 set runs 0
 set nominal [figures]
 
-# KNOWN ANSWER
+# KNOWN ANSWERS
 test gaps-1 {gaps of the nominal run} -body {
-    list [near $nominal gap_open_close_ps 255] [near $nominal gap_close_s8_ps 145] \
-        [near $nominal gap_close_s7_ps 345] [near $nominal gap_s8_s7_ps 200] [near $nominal order_margin_ps 255]
+    list [near $nominal gap_open_close_ps 196.7] [near $nominal gap_close_s8_ps 175] \
+        [near $nominal gap_close_s7_ps 375] [near $nominal gap_s8_s7_ps 200] [near $nominal order_margin_ps 196.7]
 } -result {ok ok ok ok ok}
 
-# P-Q of slice 63 is 0.6 V plus the drift against a source difference of 50 mV
-test pq-1 {P-Q error at the openings of S7 and S8, with its sign} -body {
-    list [near $nominal pq_error_mv -21.5 0.1] [near $nominal pq_error_s8_mv -41.5 0.1]
-} -result {ok ok}
-
 test threshold-1 {threshold interpolates between levels and holds beyond them} -body {
-    set table [dict create s1n {{0.4 0.3} {0.6 0.35} {0.8 0.45}}]
-    lmap level {0.5 0.7 0.2 1.0} {format %.4f [timing::threshold $table s1n $level]}
+    set table [dict create s1 {{0.4 0.3} {0.6 0.35} {0.8 0.45}}]
+    lmap level {0.5 0.7 0.2 1.0} {format %.4f [timing::threshold $table s1 $level]}
 } -result {0.3250 0.4000 0.3000 0.4500}
+
+# PHI1X at 1.8 V is 1.25 V over X in every slice, and CLK at 1.2 V sits on a grounded source.
+test stress-1 {gate stress of the nominal run} -body {
+    list [near $nominal gate_stress_v 1.25 0.001] [near $nominal gate_stress_xclock_v 1.2 0.001] \
+        [near $nominal gate_stress_xslice63_v 1.25 0.001] [dict get $nominal gate_stress_device]
+} -result {ok ok ok {xslice63.xs5 source}}
+
+test memory-1 {no residue in the nominal run} -body {
+    near $nominal memory_mv 0 0.001
+} -result ok
+
+test track-1 {track delays and their spread} -body {
+    list [near $nominal track_delay_04_ps 10 0.1] [near $nominal track_delay_08_ps 30 0.1] \
+        [near $nominal track_delay_06_ps 20 0.1] [near $nominal track_spread_ps 20 0.1]
+} -result {ok ok ok ok}
 
 # WRONG ORDER
 test order-1 {S7 opening before S1 and S2 close gives a negative margin} -body {
     set late [figures run {s7 -0.5}]
-    list [near $late gap_close_s7_ps -155] [near $late order_margin_ps -155]
+    list [near $late gap_close_s7_ps -125] [near $late order_margin_ps -125]
 } -result {ok ok}
 
-# PHI2B falls through X + 0.3 V 35 ps after the cycle start plus 0.3 ns
-test order-3 {S7 wired to PHI2B opens as S1 and S2 close, and the margin is negative} -body {
-    set wired [figures netlist {s7 PHI2B}]
-    list [near $wired gap_close_s7_ps -55] [near $wired order_margin_ps -55]
+# PHI2B falls through X + 0.3 V as PHI2XP passes 0.525 V, 335 ps after the cycle start
+test order-2 {S7 wired to PHI2B opens as S1 and S2 close, and the margin is negative} -body {
+    set wired [figures cells {s7 PHI2B}]
+    list [near $wired gap_close_s7_ps -25] [near $wired order_margin_ps -25]
 } -result {ok ok}
 
-test order-2 {PHI2 rising before S3 to S6 open gives a negative margin} -body {
-    set early [figures run {shift {4 -0.3}}]
-    list [near $early gap_open_close_ps -45] [near $early order_margin_ps -45]
+test order-3 {PHI2XP rising before S3 to S6 open gives a negative margin} -body {
+    set early [figures run {shift {3 -0.3}}]
+    list [near $early gap_open_close_ps -103.3] [near $early order_margin_ps -103.3]
 } -result {ok ok}
 
 # WORST CASE
 test worst-1 {the worst cycle wins, either cycle} -body {
-    set second [figures run {shift {4 -0.1}}]
-    set third [figures run {shift {6 -0.15}}]
-    list [near $second gap_open_close_ps 155] [near $third gap_open_close_ps 105]
+    set second [figures run {shift {2 -0.1}}]
+    set fourth [figures run {shift {4 -0.15}}]
+    list [near $second gap_open_close_ps 96.7] [near $fourth gap_open_close_ps 46.7]
 } -result {ok ok}
 
 # X and Y at 0.65 V end S7 conduction 10 ps earlier, at 0.45 V 10 ps later
@@ -211,17 +294,51 @@ test worst-2 {the worst slice wins, either slice} -body {
     set first [figures run {level {1 0.65}}]
     set last [figures run {level {63 0.65}}]
     set better [figures run {level {63 0.45}}]
-    list [near $first gap_close_s7_ps 335] [near $last gap_close_s7_ps 335] [near $better gap_close_s7_ps 345]
+    list [near $first gap_close_s7_ps 365] [near $last gap_close_s7_ps 365] [near $better gap_close_s7_ps 375]
 } -result {ok ok ok}
+
+test worst-3 {the larger residue wins, with its sign, either slice} -body {
+    set high [figures run {memory {xslice63.p 1.0 xslice63.q -2.0 xslice1.p 1.5}}]
+    set low [figures run {memory {xslice63.p 1.0 xslice1.q -2.5 xslice1.p 1.5}}]
+    list [near $high memory_mv 2.0 0.001] [near $high memory_63_mv -2.0 0.001] [near $high memory_1_mv 1.5 0.001] \
+        [near $low memory_mv 2.5 0.001] [near $low memory_63_mv 1.0 0.001] [near $low memory_1_mv -2.5 0.001]
+} -result {ok ok ok ok ok ok}
+
+test worst-4 {the spread is the largest less the smallest delay, in any order} -body {
+    set first [figures run {track {35 12 20}}]
+    set second [figures run {track {20 35 12}}]
+    list [near $first track_spread_ps 23 0.1] [near $second track_spread_ps 23 0.1]
+} -result {ok ok}
+
+# BOOT reaches 2.4 V over VINP at 0.6 V, and G1 of slice 1 falls under PHI1B at 1.2 V.
+test worst-5 {the larger gate stress wins, either instance} -body {
+    set clock [figures run {spike {xclock.boot 2.5 1.2 xslice1.g1 8.5 -0.9}}]
+    set slice [figures run {spike {xclock.boot 2.5 0.7 xslice1.g1 8.5 -1.2}}]
+    list [near $clock gate_stress_v 1.8 0.001] [dict get $clock gate_stress_device] \
+        [near $clock gate_stress_xslice1_v 1.5 0.001] \
+        [near $slice gate_stress_v 1.8 0.001] [dict get $slice gate_stress_device] \
+        [near $slice gate_stress_xclock_v 1.3 0.001]
+} -result {ok {xclock.xmb source} ok ok {xslice1.xs5d source} ok}
+
+test stress-2 {gate stress counts a slice in its own cycle only} -body {
+    set outside [figures run {spike {xslice63.g1 8.5 -1.2 xslice1.g1 2.5 -1.2}}]
+    list [near $outside gate_stress_v 1.25 0.001] [near $outside gate_stress_xslice63_v 1.25 0.001]
+} -result {ok ok}
+
+test stress-3 {devices inside a child cell of the clock generator are covered} -body {
+    set child [figures run {spike {clk 5.5 0.9}} log {plan {
+        {order 2 xslice1} {memory xslice1 2} {stress xclock 2} {track 3 0.4 line04 plate04 rise}}}]
+    list [near $child gate_stress_v 2.1 0.001] [dict get $child gate_stress_device]
+} -result {ok {xclock.xinv.xmn source}}
 
 # BROKEN INPUT
 test input-1 {missing waveform file fails} -body {
     set directory [file join $scratch empty]
     file mkdir $directory
     write_log $directory
-    write_netlist $directory
-    timing::figures [file join $directory run.log] [file join $directory timing_waves.txt] \
-        [file join $directory cells.spice]
+    write_cells $directory
+    write_deck $directory
+    timing::figures $directory
 } -returnCodes error -match glob -result {couldn't open*}
 
 test input-2 {missing node fails} -body {
@@ -237,23 +354,43 @@ test input-4 {missing threshold fails} -body {
 } -returnCodes error -match glob -result {no threshold for s8*}
 
 test input-5 {missing cycle start fails} -body {
-    figures log {windows {2 2e-9 3 4e-9}}
-} -returnCodes error -match glob -result {no start time for cycle 4*}
+    figures log {windows {1 2e-9 2 4e-9 3 6e-9 4 8e-9}}
+} -returnCodes error -result {no start time for cycle 5}
 
 test input-6 {a window that starts after S1 and S2 close fails} -body {
-    figures log {windows {2 2.7e-9 3 4e-9 4 6e-9}}
+    figures log {windows {1 2e-9 2 4.7e-9 3 6e-9 4 8e-9 5 10e-9}}
 } -returnCodes error -match glob -result {*already conducting*}
 
 test input-7 {a slice netlist without S8 fails} -body {
-    figures netlist {drop XS8}
-} -returnCodes error -result {adc_slice has no device S8}
+    figures cells {drop XS8}
+} -returnCodes error -result {xslice1 has no device XS8}
 
 test input-8 {a netlist without adc_slice fails} -body {
-    figures netlist {subckt other_cell}
-} -returnCodes error -match glob -result {no adc_slice subcircuit in *}
+    figures cells {subckt other_cell}
+} -returnCodes error -result {no subcircuit adc_slice for xslice1}
 
-test input-9 {a switch gate on a port that is not probed fails} -body {
-    figures netlist {s7 OUTP}
-} -returnCodes error -result {port OUTP of adc_slice drives a switch and is not probed}
+test input-9 {a stressed device whose node is not saved fails} -body {
+    figures run {drop xclock.boot}
+} -returnCodes error -result {waveform xclock.boot is missing}
+
+test input-10 {a deck without the instance fails} -body {
+    figures deck {drop Xslice63}
+} -returnCodes error -result {the deck has no instance xslice63}
+
+test input-11 {a log without stress requests fails} -body {
+    figures log {plan {{order 2 xslice1} {memory xslice1 2} {track 3 0.4 line04 plate04 rise}}}
+} -returnCodes error -match glob -result {no stress lines in *}
+
+test input-12 {a line that never crosses its level fails} -body {
+    figures log {plan {{order 2 xslice1} {memory xslice1 2} {stress xclock 2} {track 2 0.4 line04 plate04 rise}}}
+} -returnCodes error -result {line04 does not rise through 0.4 V in cycle 2}
+
+test input-13 {an unreadable window line fails} -body {
+    figures log {windows {1 2e-9 2 4e-9 3 six 4 8e-9 5 10e-9}}
+} -returnCodes error -result {unreadable window line: window 3 six}
+
+test input-14 {a cell of the clock generator that is not in the netlist fails} -body {
+    figures cells {extra {"XDRV ckb PHI1X VDDA VSSA booster"}}
+} -returnCodes error -result {no subcircuit booster for xclock.xdrv}
 
 cleanupTests

@@ -46,8 +46,7 @@ proc metres {value} {
 
 # deck parameters against the slice: {device {w l ng}}, ng empty where the deck has none
 set mapping {
-    S1N {w1n l1n ng1n} S2N {w1n l1n ng1n} S1P {w1p l1p ng1p} S2P {w1p l1p ng1p}
-    S3N {w3n l3n ng3n} S4N {w3n l3n ng3n} S3P {w3p l3p ng3p} S4P {w3p l3p ng3p}
+    S1 {w1 l1 ng1} S2 {w1 l1 ng1} S3 {w3 l3 ng3} S4 {w3 l3 ng3}
     S5 {w5 l5 {}} S6 {w5 l5 {}} S7 {w7 l7 {}} S8 {w8 l8 {}} RSEG {segw segl {}}
 }
 
@@ -91,6 +90,14 @@ test sizes-2 {a changed switch is caught} -body {
     dict unset slice S8
     mismatches $slice [deck_params [file join $root benches comparator_timing.sp]]
 } -match glob -result {{S7 w=2u, deck w7=*} {S8 missing from the slice}}
+
+test sizes-4 {the top segment of the whole-array deck follows the slice} -body {
+    set slice [devices [file join $root cells adc_slice.sch]]
+    set params [deck_params [file join $root benches comparator_timing_array.sp]]
+    lmap {key name} {w segw l segl} {
+        expr {abs([metres [dict get $slice RSEG $key]] - [metres [dict get $params $name]]) < 1e-12}
+    }
+} -result {1 1}
 
 test sizes-3 {unit forms compare as numbers} -body {
     lmap value {3u 3e-6 3.0u 0.13u} {format %.3e [metres $value]}
