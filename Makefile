@@ -28,13 +28,18 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 # missing one fails the rule.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/adc_slice.gds doc/adc_slice_layout.png
+layout: build/layout/adc_slice.gds build/layout/adc_slice.spice doc/adc_slice_layout.png
 
 build/layout/adc_slice.gds: layout/adc_slice.tcl build/xschem/adc_slice.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/adc_slice.tcl > build/layout/adc_slice.log 2>&1
 	@test -s $@ || { tail -20 build/layout/adc_slice.log; echo "layout of adc_slice is missing"; exit 1; }
+
+# LVS compares against the netlist without its wire loads, which the drawing replaces.
+build/layout/adc_slice.spice: build/xschem/adc_slice.spice
+	@mkdir -p build/layout
+	sed '/cparasitic/d' $< > $@
 
 doc/adc_slice_layout.png: build/layout/adc_slice.gds layout/adc_slice_png.py
 	klayout -zz -r layout/adc_slice_png.py

@@ -29,21 +29,22 @@ Xbias vbn vrefp 0 bias_gen
 *   5  -416 mV    VINP at 0.392 V for slice 63 (gate stress, then memory)
 *   6  +3 mV      decision of slice 32
 *   7, 8          VINP ramps at 0.1 V/ns, with VINN mirrored about vcm
-* VINP crosses 0.4 V and VINN 0.8 V in cycle 7, and both cross 0.6 V in cycle 8, 1.45 ns
-* after the CLK rise, late enough that the kick of the regeneration after S7 opens has died away.
-.param c1=-0.416 c2=0.3875 c3=-0.3875 c4=0.416 c5=-0.416 c6=0.003 slope=0.1e9 tcross=1.45n
+* The ramps start 0.3 ns before the CLK rise. VINP crosses 0.4 V and VINN 0.8 V in cycle 7,
+* and both cross 0.6 V in cycle 8, 0.6 ns after the CLK rise, near the end of the second
+* PHI8B window, when S1 and S2 open and the post reads the plates.
+.param c1=-0.416 c2=0.3875 c3=-0.3875 c4=0.416 c5=-0.416 c6=0.003 slope=0.1e9 tcross=0.6n tramp=-0.3n
 .param tc2={tclk+0.5*tper+0.4n} tc3={tc2+tper} tc4={tc3+tper} tc5={tc4+tper} tc6={tc5+tper}
 .param tc7={tc6+tper} tc8={tc7+tper} t7={tclk+6*tper} t8={t7+tper}
-.param r7={0.4-slope*(tcross-0.3n)} r8={0.6-slope*(tcross-0.3n)}
+.param r7={0.4-slope*(tcross-tramp)} r8={0.6-slope*(tcross-tramp)}
 .param e7={0.4+slope*0.4n} e8={0.6+slope*0.4n}
 Vinp inpwl 0 PWL(0 {vcm+c1/2} {tc2} {vcm+c1/2} {tc2+60p} {vcm+c2/2} {tc3} {vcm+c2/2} {tc3+60p} {vcm+c3/2}
 + {tc4} {vcm+c3/2} {tc4+60p} {vcm+c4/2} {tc5} {vcm+c4/2} {tc5+60p} {vcm+c5/2} {tc6} {vcm+c5/2} {tc6+60p} {vcm+c6/2}
-+ {tc7} {vcm+c6/2} {tc7+60p} {r7} {t7+0.3n} {r7} {t7+tcross+0.4n} {e7}
-+ {tc8} {e7} {tc8+60p} {r8} {t8+0.3n} {r8} {t8+tcross+0.4n} {e8})
++ {tc7} {vcm+c6/2} {tc7+60p} {r7} {t7+tramp} {r7} {t7+tcross+0.4n} {e7}
++ {tc8} {e7} {tc8+60p} {r8} {t8+tramp} {r8} {t8+tcross+0.4n} {e8})
 Vinn innpwl 0 PWL(0 {vcm-c1/2} {tc2} {vcm-c1/2} {tc2+60p} {vcm-c2/2} {tc3} {vcm-c2/2} {tc3+60p} {vcm-c3/2}
 + {tc4} {vcm-c3/2} {tc4+60p} {vcm-c4/2} {tc5} {vcm-c4/2} {tc5+60p} {vcm-c5/2} {tc6} {vcm-c5/2} {tc6+60p} {vcm-c6/2}
-+ {tc7} {vcm-c6/2} {tc7+60p} {2*vcm-r7} {t7+0.3n} {2*vcm-r7} {t7+tcross+0.4n} {2*vcm-e7}
-+ {tc8} {2*vcm-e7} {tc8+60p} {2*vcm-r8} {t8+0.3n} {2*vcm-r8} {t8+tcross+0.4n} {2*vcm-e8})
++ {tc7} {vcm-c6/2} {tc7+60p} {2*vcm-r7} {t7+tramp} {2*vcm-r7} {t7+tcross+0.4n} {2*vcm-e7}
++ {tc8} {2*vcm-e7} {tc8+60p} {2*vcm-r8} {t8+tramp} {2*vcm-r8} {t8+tcross+0.4n} {2*vcm-e8})
 
 * The threshold search moves the input of cycle 2 (slice 63) and of cycle 3 (slice 1)
 * with these pulses, which are zero in the main run.
@@ -167,11 +168,13 @@ xseg64 vrefp tap63 0 rppd w={segw} l={segl} m=1 b={segb}
 * which the operating point fails at slow_cold.
 .nodeset v(q1)=0 v(qb1)={vdd} v(q32)=0 v(qb32)={vdd} v(q63)=0 v(qb63)={vdd}
 .nodeset v(qg1)=0 v(qbg1)={vdd} v(qg2)=0 v(qbg2)={vdd} v(qg3)=0 v(qbg3)={vdd} v(qg4)=0 v(qbg4)={vdd}
-.nodeset v(xclock.ckb)={vdd} v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.s1)={vdd} v(xclock.n2)={vdd} v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.b2)={vdd} v(xclock.f1)={vdd}
-.nodeset v(xclock.h1)={vdd} v(xclock.h1_s)={vdd} v(xclock.k1)={vdd} v(xclock.t1)={vdd} v(xclock.w1)={vdd} v(xclock.kg)={vdd} v(xclock.h2p)={vdd} v(xclock.t2p)={vdd} v(xclock.w2p)={vdd}
-.nodeset v(xclock.h2n)={vdd} v(xclock.t2n)={vdd} v(xclock.w2n)={vdd} v(xclock.r8)={vdd} v(xclock.f8)={vdd} v(xclock.f7)={vdd} v(xclock.x8)={vdd} v(xclock.x8_s)={vdd} v(xclock.y7)={vdd}
-.nodeset v(xclock.s2)=0 v(xclock.n1)=0 v(xclock.a2)=0 v(xclock.b1)=0 v(xclock.d1)=0 v(xclock.c2)=0 v(xclock.f2)=0 v(xclock.kb)=0 v(xclock.kb_s)=0
-.nodeset v(xclock.k2p)=0 v(xclock.m2p)=0 v(xclock.k2n)=0 v(xclock.m2n)=0 v(xclock.d8)=0 v(xclock.d7)=0 v(xclock.a8)=0 v(xclock.b8)=0 v(xclock.z7)=0
+.nodeset v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.a2b)={vdd} v(xclock.a2bs)={vdd} v(xclock.a8_s)={vdd} v(xclock.b2)={vdd} v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.f1)={vdd}
+.nodeset v(xclock.f7)={vdd} v(xclock.f8)={vdd} v(xclock.g8)={vdd} v(xclock.h1)={vdd} v(xclock.h1_s)={vdd} v(xclock.h2n)={vdd} v(xclock.h2p)={vdd} v(xclock.k1)={vdd} v(xclock.kg)={vdd}
+.nodeset v(xclock.n2)={vdd} v(xclock.r8)={vdd} v(xclock.t1)={vdd} v(xclock.t2n)={vdd} v(xclock.t2p)={vdd} v(xclock.w1)={vdd} v(xclock.w2n)={vdd} v(xclock.w2p)={vdd} v(xclock.x8)={vdd}
+.nodeset v(xclock.x8_p)={vdd} v(xclock.y7)={vdd}
+.nodeset v(xclock.a2)=0 v(xclock.a2b_s)=0 v(xclock.a2bs_s)=0 v(xclock.a2bs_t)=0 v(xclock.a2f)=0 v(xclock.a2s)=0 v(xclock.a8)=0 v(xclock.b1)=0 v(xclock.c2)=0
+.nodeset v(xclock.d1)=0 v(xclock.d7)=0 v(xclock.d8)=0 v(xclock.f2)=0 v(xclock.k2n)=0 v(xclock.k2p)=0 v(xclock.kb)=0 v(xclock.kb_s)=0 v(xclock.kg_s)=0
+.nodeset v(xclock.m2b)=0 v(xclock.m2n)=0 v(xclock.m2p)=0 v(xclock.n1)=0 v(xclock.x8_s)=0 v(xclock.y7_s)=0 v(xclock.z7)=0
 
 * SWITCH THRESHOLDS
 * An NMOS switch conducts while its gate is a threshold above the lower of its two channel
@@ -180,7 +183,7 @@ xseg64 vrefp tap63 0 rppd w={segw} l={segl} m=1 b={segb}
 * carries 100 nA x W/L. The table holds it at source levels from 0.2 to 1.0 V, which
 * cover the taps, the input lines, the gates G1 and G2 and the reset level of X and Y.
 * The sizes must follow cells/adc_slice.sch.
-.param w1=3u l1=0.13u ng1=1
+.param w1=2u l1=0.13u ng1=1
 .param w3=1u l3=0.13u ng3=1
 .param w5=1u l5=0.2u w7=1.04u l7=0.3u w8=2u l8=0.13u
 Vvgs vgs 0 0
@@ -288,13 +291,14 @@ echo threshold s8 1.0 $&vt
 save clk phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vinp vinn inps inns vbn vdda vddclock
 + tap1 tap32 tap63 outp1 outn1 outp32 outn32 outp63 outn63
 + i(vdda) i(vddslice) i(vddclock) i(vddbias)
-+ xslice1.p xslice1.q xslice1.g1 xslice1.g2 xslice1.x xslice1.y xslice1.cs xslice1.xb xslice1.yb
++ xslice1.p xslice1.q xslice1.g1 xslice1.g2 xslice1.x xslice1.y xslice1.cs xslice1.xb xslice1.yb xslice1.n9
 + xslice32.p xslice32.q xslice32.g1 xslice32.g2 xslice32.x xslice32.y
-+ xslice63.p xslice63.q xslice63.g1 xslice63.g2 xslice63.x xslice63.y xslice63.cs xslice63.xb xslice63.yb
-+ xclock.ckb xclock.a1 xclock.a1_s xclock.s1 xclock.s2 xclock.n1 xclock.a2 xclock.a2_s xclock.n2 xclock.b1 xclock.c1 xclock.d1 xclock.e1
-+ xclock.b2 xclock.c2 xclock.f1 xclock.f2 xclock.h1 xclock.h1_s xclock.k1 xclock.kb xclock.kb_s xclock.t1 xclock.w1 xclock.m1 xclock.kg
-+ xclock.kg_s xclock.h2p xclock.k2p xclock.t2p xclock.w2p xclock.m2p xclock.h2n xclock.k2n xclock.t2n xclock.w2n xclock.m2n xclock.r8 xclock.f8
-+ xclock.d8 xclock.f7 xclock.d7 xclock.a8 xclock.a8_s xclock.b8 xclock.b8_s xclock.x8 xclock.x8_s xclock.y7 xclock.y7_s xclock.z7
++ xslice63.p xslice63.q xslice63.g1 xslice63.g2 xslice63.x xslice63.y xslice63.cs xslice63.xb xslice63.yb xslice63.n9
++ xclock.a1 xclock.a1_s xclock.a2 xclock.a2b xclock.a2b_s xclock.a2bs xclock.a2bs_s xclock.a2bs_t xclock.a2f xclock.a2s xclock.a8 xclock.a8_s xclock.b1
++ xclock.b2 xclock.c1 xclock.c2 xclock.d1 xclock.d7 xclock.d8 xclock.e1 xclock.f1 xclock.f2 xclock.f7 xclock.f8 xclock.g8 xclock.h1
++ xclock.h1_s xclock.h2n xclock.h2p xclock.k1 xclock.k2n xclock.k2p xclock.kb xclock.kb_s xclock.kg xclock.kg_s xclock.m1 xclock.m2b xclock.m2n
++ xclock.m2p xclock.n1 xclock.n2 xclock.r8 xclock.t1 xclock.t2n xclock.t2p xclock.w1 xclock.w2n xclock.w2p xclock.x8 xclock.x8_p xclock.x8_s
++ xclock.y7 xclock.y7_s xclock.z7
 let tstop = tclk + 7*tper + tcross + 0.4n
 tran 20p $&tstop
 let start2 = tclk + tper
@@ -334,19 +338,20 @@ echo stress xslice1 4
 echo stress xclock 4
 echo stress xslice63 5
 echo stress xclock 5
-echo track 7 0.4 vinp xslice32.p rise
-echo track 7 0.8 vinn xslice32.q fall
-echo track 8 0.6 vinp xslice32.p rise
+echo track 7 0.4 vinp xslice32.p rise inps
+echo track 7 0.8 vinn xslice32.q fall inns
+echo track 8 0.6 vinp xslice32.p rise inps
 wrdata timing_waves.txt v(clk) v(phi1x) v(phi1b) v(phi2xp) v(phi2xn) v(phi2b) v(phi7b) v(phi8b)
 + v(vinp) v(vinn) v(inps) v(inns) v(vbn) v(vdda) v(vddclock)
 + v(tap1) v(tap32) v(tap63) v(outp1) v(outn1) v(outp32) v(outn32) v(outp63) v(outn63)
-+ v(xslice1.p) v(xslice1.q) v(xslice1.g1) v(xslice1.g2) v(xslice1.x) v(xslice1.y) v(xslice1.cs) v(xslice1.xb) v(xslice1.yb)
++ v(xslice1.p) v(xslice1.q) v(xslice1.g1) v(xslice1.g2) v(xslice1.x) v(xslice1.y) v(xslice1.cs) v(xslice1.xb) v(xslice1.yb) v(xslice1.n9)
 + v(xslice32.p) v(xslice32.q) v(xslice32.g1) v(xslice32.g2) v(xslice32.x) v(xslice32.y)
-+ v(xslice63.p) v(xslice63.q) v(xslice63.g1) v(xslice63.g2) v(xslice63.x) v(xslice63.y) v(xslice63.cs) v(xslice63.xb) v(xslice63.yb)
-+ v(xclock.ckb) v(xclock.a1) v(xclock.a1_s) v(xclock.s1) v(xclock.s2) v(xclock.n1) v(xclock.a2) v(xclock.a2_s) v(xclock.n2) v(xclock.b1) v(xclock.c1) v(xclock.d1) v(xclock.e1)
-+ v(xclock.b2) v(xclock.c2) v(xclock.f1) v(xclock.f2) v(xclock.h1) v(xclock.h1_s) v(xclock.k1) v(xclock.kb) v(xclock.kb_s) v(xclock.t1) v(xclock.w1) v(xclock.m1) v(xclock.kg)
-+ v(xclock.kg_s) v(xclock.h2p) v(xclock.k2p) v(xclock.t2p) v(xclock.w2p) v(xclock.m2p) v(xclock.h2n) v(xclock.k2n) v(xclock.t2n) v(xclock.w2n) v(xclock.m2n) v(xclock.r8) v(xclock.f8)
-+ v(xclock.d8) v(xclock.f7) v(xclock.d7) v(xclock.a8) v(xclock.a8_s) v(xclock.b8) v(xclock.b8_s) v(xclock.x8) v(xclock.x8_s) v(xclock.y7) v(xclock.y7_s) v(xclock.z7)
++ v(xslice63.p) v(xslice63.q) v(xslice63.g1) v(xslice63.g2) v(xslice63.x) v(xslice63.y) v(xslice63.cs) v(xslice63.xb) v(xslice63.yb) v(xslice63.n9)
++ v(xclock.a1) v(xclock.a1_s) v(xclock.a2) v(xclock.a2b) v(xclock.a2b_s) v(xclock.a2bs) v(xclock.a2bs_s) v(xclock.a2bs_t) v(xclock.a2f) v(xclock.a2s) v(xclock.a8) v(xclock.a8_s) v(xclock.b1)
++ v(xclock.b2) v(xclock.c1) v(xclock.c2) v(xclock.d1) v(xclock.d7) v(xclock.d8) v(xclock.e1) v(xclock.f1) v(xclock.f2) v(xclock.f7) v(xclock.f8) v(xclock.g8) v(xclock.h1)
++ v(xclock.h1_s) v(xclock.h2n) v(xclock.h2p) v(xclock.k1) v(xclock.k2n) v(xclock.k2p) v(xclock.kb) v(xclock.kb_s) v(xclock.kg) v(xclock.kg_s) v(xclock.m1) v(xclock.m2b) v(xclock.m2n)
++ v(xclock.m2p) v(xclock.n1) v(xclock.n2) v(xclock.r8) v(xclock.t1) v(xclock.t2n) v(xclock.t2p) v(xclock.w1) v(xclock.w2n) v(xclock.w2p) v(xclock.x8) v(xclock.x8_p) v(xclock.x8_s)
++ v(xclock.y7) v(xclock.y7_s) v(xclock.z7)
 print decision_ns idd_ua idd_ma idd_clock_ma
 
 * EDGE THRESHOLDS

@@ -189,7 +189,7 @@ proc timing::read_thresholds {path} {
 
 # Cycle starts ("window CYCLE TIME") and the requests of the deck:
 # order CYCLE INSTANCE, memory INSTANCE CYCLE, stress INSTANCE CYCLE,
-# track CYCLE LEVEL LINE PLATE rise|fall
+# track CYCLE LEVEL LINE PLATE rise|fall SOURCE
 proc timing::read_plan {path} {
     set channel [open $path]
     set plan [dict create windows {} order {} memory {} stress {} track {}]
@@ -202,12 +202,12 @@ proc timing::read_plan {path} {
             dict set plan windows $cycle $start
         } elseif {[regexp {^(order|memory|stress) (\S+) (\S+)\s*$} $line -> kind first second]} {
             dict lappend plan $kind [list $first $second]
-        } elseif {[regexp {^track (\d+) (\S+) (\S+) (\S+) (rise|fall)\s*$} $line -> cycle level wire plate edge]} {
+        } elseif {[regexp {^track (\d+) (\S+) (\S+) (\S+) (rise|fall) (\S+)\s*$} $line -> cycle level wire plate edge source]} {
             if {![string is double -strict $level]} {
                 close $channel
                 error "unreadable track line: $line"
             }
-            dict lappend plan track [list $cycle $level $wire $plate $edge]
+            dict lappend plan track [list $cycle $level $wire $plate $edge $source]
         }
     }
     close $channel
@@ -506,27 +506,31 @@ proc timing::memory_figures {waves cells deck plan} {
 }
 
 # TRACK DELAY
-# The kick when S1 and S2 close makes a line cross more than once, so its last crossing
-# before the CLK fall is taken, and the plate's first crossing from 0.2 ns before it.
+# S1 and S2 open as the second PHI8B window ends, so the plate is read 50 ps before PHI8B
+# falls through VDDA/2. The delay is the plate's lag behind the ramping source of its line at
+# that time, over the source's slope, so it includes what is left of the line's own kick.
 proc timing::track_figures {waves plan} {
     set figures [dict create]
     set delays {}
     foreach request [dict get $plan track] {
-        lassign $request cycle level wire plate edge
+        lassign $request cycle level wire plate edge source
         set start [cycle_start $plan $cycle]
-        set half [expr {([cycle_end $plan $cycle] - $start) / 2}]
-        set from [expr {$start + 0.6e-9}]
-        set to [expr {$start + $half}]
-        set lines [crossings $waves $wire $level $edge $from $to]
-        if {![llength $lines]} {
-            error "$wire does not $edge through $level V in cycle $cycle"
+        set middle [expr {[value_at $waves vdda $start] / 2}]
+        set falls [crossings $waves phi8b $middle fall $start [cycle_end $plan $cycle]]
+        if {![llength $falls]} {
+            error "PHI8B does not fall in cycle $cycle"
         }
-        set line [lindex $lines end]
-        set plates [crossings $waves $plate $level $edge [expr {$line - 0.2e-9}] $to]
-        if {![llength $plates]} {
-            error "$plate does not follow $wire through $level V in cycle $cycle"
+        set read [expr {[lindex $falls 0] - 50e-12}]
+        set line [value_at $waves $wire $read]
+        if {abs($line - $level) > 0.1} {
+            error "$wire is at [format %.3f $line] V when read in cycle $cycle, not near $level V"
         }
-        set delay [expr {([lindex $plates 0] - $line) * 1e12}]
+        set slope [expr {([value_at $waves $source [expr {$read + 20e-12}]]
+            - [value_at $waves $source [expr {$read - 20e-12}]]) / 40e-12}]
+        if {($edge eq "rise" && $slope <= 0) || ($edge eq "fall" && $slope >= 0)} {
+            error "$wire does not $edge when read in cycle $cycle"
+        }
+        set delay [expr {([value_at $waves $source $read] - [value_at $waves $plate $read]) / $slope * 1e12}]
         dict set figures track_delay_[string map {. {}} [format %.1f $level]]_ps $delay
         lappend delays $delay
     }

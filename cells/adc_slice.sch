@@ -22,25 +22,25 @@ C {opin.sym} -400 -240 0 0 {name=p14 lab=OUTP}
 C {opin.sym} -400 -200 0 0 {name=p15 lab=OUTN}
 C {iopin.sym} -400 -160 0 0 {name=p16 lab=VDDA}
 C {iopin.sym} -400 -120 0 0 {name=p17 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=S1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=S1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VINP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PHI2XP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-T {S1 bootstrapped from VINP, nearly constant Vgs keeps the track delay flat} -60 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=S2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {S1 bootstrapped from VINP, nearly constant Vgs keeps the track delay flat; narrow, because the bootstrap draws its gate charge from the line} -60 60 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=S2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=VINN}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=PHI2XN}
 C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=VSSA}
 T {S2 as S1, from VINN} 260 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=S1D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=S1D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=P}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 660 30 0 1 {name=l11 sig_type=std_logic lab=P}
 C {lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=VSSA}
 T {half of S1 against kickback} 580 60 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=S2D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=S2D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 980 30 0 1 {name=l15 sig_type=std_logic lab=Q}
@@ -202,3 +202,51 @@ C {sg13g2_pr/rppd.sym} 1920 780 0 0 {name=RSEG w=20e-6 l=0.5e-6 model=rppd body=
 C {lab_pin.sym} 1920 750 0 0 {name=l117 sig_type=std_logic lab=RHI}
 C {lab_pin.sym} 1920 810 0 0 {name=l118 sig_type=std_logic lab=RLO}
 T {string segment 10 ohm, wide for matching} 1860 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 780 0 0 {name=CWX model=cparasitic C=31f spiceprefix=X}
+C {lab_pin.sym} 2240 750 0 0 {name=l119 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2240 810 0 0 {name=l120 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 2180 840 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CWY model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 0 1010 0 0 {name=l121 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 0 1070 0 0 {name=l122 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} -60 1100 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 320 1040 0 0 {name=CWG1 model=cparasitic C=17f spiceprefix=X}
+C {lab_pin.sym} 320 1010 0 0 {name=l123 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 320 1070 0 0 {name=l124 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 260 1100 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1040 0 0 {name=CWG2 model=cparasitic C=16f spiceprefix=X}
+C {lab_pin.sym} 640 1010 0 0 {name=l125 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 640 1070 0 0 {name=l126 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 580 1100 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 960 1040 0 0 {name=CWP model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 960 1010 0 0 {name=l127 sig_type=std_logic lab=P}
+C {lab_pin.sym} 960 1070 0 0 {name=l128 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 900 1100 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1040 0 0 {name=CWQ model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 1280 1010 0 0 {name=l129 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1280 1070 0 0 {name=l130 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 1220 1100 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1040 0 0 {name=CWCS model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 1600 1010 0 0 {name=l131 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 1600 1070 0 0 {name=l132 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 1540 1100 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 1040 0 0 {name=CWXB model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1920 1010 0 0 {name=l133 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1920 1070 0 0 {name=l134 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 1860 1100 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 1040 0 0 {name=CWYB model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2240 1010 0 0 {name=l135 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 2240 1070 0 0 {name=l136 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 2180 1100 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CWN9 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l137 sig_type=std_logic lab=N9}
+C {lab_pin.sym} 0 1330 0 0 {name=l138 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} -60 1360 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 320 1300 0 0 {name=CWOP model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 0 {name=l139 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 320 1330 0 0 {name=l140 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 260 1360 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1300 0 0 {name=CWON model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 640 1270 0 0 {name=l141 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 640 1330 0 0 {name=l142 sig_type=std_logic lab=VSSA}
+T {wire load from the drawn slice} 580 1360 0 0 0.16 0.16 {}

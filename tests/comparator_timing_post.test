@@ -138,7 +138,7 @@ proc write_log {directory args} {
     }
     lappend requests "memory xslice63 2" "memory xslice1 4" \
         "stress xslice63 1" "stress xclock 1" "stress xslice1 4" "stress xclock 4" \
-        "track 3 0.4 line04 plate04 rise" "track 3 0.8 line08 plate08 fall" "track 4 0.6 line06 plate06 rise"
+        "track 3 0.4 line04 plate04 rise line04" "track 3 0.8 line08 plate08 fall line08" "track 4 0.6 line06 plate06 rise line06"
     array set option [list skip {} windows {1 2e-9 2 4e-9 3 6e-9 4 8e-9 5 10e-9} plan $requests]
     array set option $args
     set channel [open [file join $directory run.log] w]
@@ -327,7 +327,7 @@ test stress-2 {gate stress counts a slice in its own cycle only} -body {
 
 test stress-3 {devices inside a child cell of the clock generator are covered} -body {
     set child [figures run {spike {clk 5.5 0.9}} log {plan {
-        {order 2 xslice1} {memory xslice1 2} {stress xclock 2} {track 3 0.4 line04 plate04 rise}}}]
+        {order 2 xslice1} {memory xslice1 2} {stress xclock 2} {track 3 0.4 line04 plate04 rise line04}}}]
     list [near $child gate_stress_v 2.1 0.001] [dict get $child gate_stress_device]
 } -result {ok {xclock.xinv.xmn source}}
 
@@ -378,12 +378,16 @@ test input-10 {a deck without the instance fails} -body {
 } -returnCodes error -result {the deck has no instance xslice63}
 
 test input-11 {a log without stress requests fails} -body {
-    figures log {plan {{order 2 xslice1} {memory xslice1 2} {track 3 0.4 line04 plate04 rise}}}
+    figures log {plan {{order 2 xslice1} {memory xslice1 2} {track 3 0.4 line04 plate04 rise line04}}}
 } -returnCodes error -match glob -result {no stress lines in *}
 
-test input-12 {a line that never crosses its level fails} -body {
-    figures log {plan {{order 2 xslice1} {memory xslice1 2} {stress xclock 2} {track 2 0.4 line04 plate04 rise}}}
-} -returnCodes error -result {line04 does not rise through 0.4 V in cycle 2}
+test input-12 {a line far from its level when read fails} -body {
+    figures log {plan {{order 2 xslice1} {memory xslice1 2} {stress xclock 2} {track 2 0.4 line04 plate04 rise line04}}}
+} -returnCodes error -result {line04 is at 0.171 V when read in cycle 2, not near 0.4 V}
+
+test input-12b {a line that moves the other way fails} -body {
+    figures log {plan {{order 2 xslice1} {memory xslice1 2} {stress xclock 2} {track 3 0.4 line04 plate04 fall line04}}}
+} -returnCodes error -result {line04 does not fall when read in cycle 3}
 
 test input-13 {an unreadable window line fails} -body {
     figures log {windows {1 2e-9 2 4e-9 3 six 4 8e-9 5 10e-9}}
