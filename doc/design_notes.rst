@@ -125,3 +125,62 @@ Thermometer port of the co-simulation
    The Icarus shim of d_cosim carries at most 32 bits a port, so one 65-bit input
    vector arrived garbled. The wrapper takes the control pair and the thermometer
    in two words of 31 and 32 bits.
+
+Switch drive, bias and autozero
+-------------------------------
+
+These entries follow the change to NMOS switches on a boosted autozero line
+(PHI1X, about 1.45 VDDA) and on two bootstrapped input-switch lines (PHI2XP and
+PHI2XN, about VIN + 0.8 VDDA), with a tail mirrored from bias_gen.
+
+Bias spread with a supply-referred tail
+   The first tail mirror took its reference current through an rppd from VDDA,
+   so the slice current followed the supply and spread 53 to 228 µA from
+   slow_cold to fast_cold (comparator_reset). About 56 µA of the fast_cold figure
+   is shoot-through in N1 and N2, whose input sits near its switching point in
+   autozero. The reference resistor now hangs from VREFP, which does not move with
+   the supply, and the slice current is 54 to 197 µA.
+
+Bias line too slow to start
+   With a 0.6 pF decoupling capacitor on VBN and 63 tail gates of 24/0.5 µm
+   (about 7.5 pF), a 25 kΩ reference left VBN rising for more than 20 periods,
+   and the startup bench counted 8 to 12 periods or none. The capacitor is gone,
+   the tails are 24/0.3 µm and the diode carries half the tail current, so the
+   startup bench now counts one or two periods at every corner.
+
+Latched swing not cleared at the slow corners
+   At slow_hot the slice decided a constant +20 mV alternately high and low
+   (startup bench), and at slow_cold comparator_zeroing found no threshold inside
+   its window. S8 and S7 on a plain VDDA line have almost no overdrive at the X and
+   Y common mode of 0.5 V when VDDA is 1.08 V, so they could not break the
+   latched pair in the first PHI8B window. X-Y was still 0.2 to 0.4 V when S5 and
+   S6 closed, and the gates kept 5 to 16 mV of the previous decision. S9A and S9B
+   now pull X and Y to VSSA through S9 in that window, with the full VDDA of
+   drive. S9 is on PHI2B, so the second window leaves X and Y alone. The first
+   window ends about 0.15 ns after PHI1X rises, so the gates start autozero equal,
+   and PHI1X rises two gate delays earlier than in the first cut. The reduction of
+   comparator_zeroing went from no value to 9 to 38 at the four corners.
+
+Offset bench started from an unsettled autozero
+   comparator_offset and comparator_zeroing took the stored gate difference from
+   the operating point, where the booster has not lifted PHI1X yet (0.55 V at tt),
+   and their previous decision followed the searched input, so the memory of that
+   decision made the search hysteretic. They now read the second autozero, and
+   the first comparison always sees -20 mV. One slow_cold mismatch sample lost its
+   operating point, which hints for the latch and the phase lines now prevent.
+
+Edge thresholds moved by the far slices and the bootstraps
+   With S1 and S2 closed to the CLK fall, the thresholds of slices 1 and 63 sat
+   27 mV out at tt and 40 mV at fast_cold (comparator_timing), and the ramp at tt
+   lost codes 0 and 63. The far slices regenerate first, their gates follow X and
+   Y through Cgd of M1 and M2, and the low-resistance bootstrapped switches pass
+   that kick to the input lines. S1 and S2 now open with S8, before any slice
+   regenerates. The lines themselves still settle too slowly: each bootstrap
+   draws the gate charge of 63 S1 switches (about 0.7 pF) from its input line, and
+   the line was still 11 to 15 mV off its source when S1 opened at tt. Three
+   placements of that opening were tried: 0.1 ns after S7 (31 mV at tt, 46 mV at
+   fast_cold), with S8 after a 2.25 times longer RC (18 mV and 25 mV) and the same
+   with a stronger RC driver (20 mV and 28 mV). The row stays open. The longer
+   delay costs decision time at the slow corners (1.60 ns at slow_cold against
+   1.4 ns), and with P floating after S1 opens the gate follows X more, which
+   slows the regeneration.

@@ -118,3 +118,92 @@ Findings of the second review
        slow_hot. Kept as the row edge_threshold (at most 1 LSB), open at
        slow_hot and fast_cold.
 
+
+Findings of the review of the first whole run and of the revised plan
+---------------------------------------------------------------------
+
+Results in the last column are from schematic runs of the named bench with
+``signoff sim`` on the final design, unless they name the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R9
+     - S8 held X and Y together through all of autozero, so C1 and C2 stored
+       only part of the pair offset (a 5 mV gate offset left 4.0 mV at the input).
+     - serious
+     - S8 conducts in two windows only. The first clears the decision at the
+       start of autozero, together with S9A and S9B, which pull X and Y to
+       VSSA. The second holds X-Y while the line settles. S8 is open for the
+       rest of autozero.
+     - comparator_zeroing, a 5 mV shift on M1: reduction 12.0 (tt), 37.5
+       (slow_cold), 37.9 (slow_hot), 13.4 (fast_cold), row at 5 or more met. The
+       planted fault s8_on_phi1x gives 0.97 at tt.
+   * - R10
+     - Mid-rail transmission gates at slow_cold left 7.4 mV of memory, a 208 ps
+       track-delay spread and a 1.63 ns decision.
+     - serious
+     - S1 to S6 are NMOS. S3 to S6 are on PHI1X, boosted to about 1.45 VDDA, and
+       S1, S2 on lines bootstrapped from VINP and VINN.
+     - comparator_timing: memory 0.13 mV at tt, 6.8 mV at slow_cold (row at
+       1.25 mV, open); decision 1.07 ns at tt, 1.60 ns at slow_cold (open);
+       track spread open, see R17.
+   * - R11
+     - The full-converter ramp cost 68 to 77 CPU minutes.
+     - serious
+     - Trapezoidal integration for the ramp, checked against gear on the first
+       12 periods at tt (every thermometer level within 25 µV, every output bit
+       equal), NMOS-only switches.
+     - adc_ramp CPU time in the whole sign-off run: see README.md. The 20-minute
+       budget is not met; a transient Newton iteration costs about 28 ms on the
+       loaded machine and the ramp takes about 600 iterations a period.
+   * - R12
+     - 19.23 mW without the encoder left no room for it.
+     - serious
+     - NMOS-only switches halve the switched gate load; tail mirror at about
+       110 µA at tt.
+     - adc_ramp power_mw at tt in the whole sign-off run: see README.md.
+   * - R13
+     - The S5 and S6 dummies on a 1.5 VDDA line would see 1.69 V at fast_cold.
+     - serious
+     - The dummies are on the plain PHI1B line. PHI1X is about 1.40 VDDA at
+       fast_cold, and the booster's devices have their wells on the boosted
+       node.
+     - comparator_timing gate_stress_v: 1.366 V (tt), 1.232 V (slow_cold),
+       1.218 V (slow_hot), 1.522 V (fast_cold); 1.558 V at ff, 1.32 V, 85 C in a
+       scratch corner before the last clock-generator change. Row at 1.65 V met.
+   * - R14
+     - The far slices' kick lands on the near slice's decision.
+     - serious
+     - S8 opens before S7, and S1 and S2 now open with S8, so the regenerating
+       slices no longer reach the input lines.
+     - comparator_timing edge_threshold_mv: 20.3 mV (tt), -5.6 mV (slow_cold),
+       -7.9 mV (slow_hot), 27.8 mV (fast_cold) against ±3.1 mV; open after
+       three recorded attempts (design notes). The groups at mean taps agreed
+       with a whole-array deck within 0.54 mV at tt.
+   * - R15
+     - The autozero budget compared a gate offset with an input offset.
+     - minor
+     - The reduction is input to input, about 1 + Ad.
+     - comparator_zeroing prints the reduction and α; comparator_reset prints
+       Ad at every corner.
+   * - R16
+     - RS alone spread the bias 53 to 266 µA.
+     - serious
+     - Tail M5 mirrored from bias_gen, whose reference resistor hangs from
+       VREFP. Its start-up is in the startup bench.
+     - comparator_reset idd_ua: 115 (tt), 54 (slow_cold), 73 (slow_hot),
+       197 (fast_cold). startup_periods 1 to 2 at every corner.
+   * - R17
+     - The track-delay and edge budgets were looser than the model rows allow.
+     - serious
+     - Rows track_spread at 15 ps and edge_threshold at ±3.1 mV.
+     - Both open. With S1 and S2 opening early, the track delay is read when
+       they open, against the line's source, so it holds the settling error of
+       the bootstrapped line: 190 to 410 ps.

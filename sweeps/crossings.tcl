@@ -39,27 +39,41 @@ if {![llength $corners] || ![llength $rows]} {
 }
 
 # RUNS
+# Figures are read from each corner's own logs, "name = value" as the deck and post print
+# them, because a row with any corner unmeasured leaves no values at all in values.csv.
+proc read_figures {folder} {
+    set figures [dict create]
+    foreach log {run.log post.log} {
+        set path [file join $folder $log]
+        if {![file exists $path]} {
+            continue
+        }
+        set channel [open $path]
+        while {[gets $channel line] >= 0} {
+            if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+                dict set figures $name $value
+            }
+        }
+        close $channel
+    }
+    return $figures
+}
+
 set values [dict create]
 set cpu [dict create]
 foreach bench $benches {
-    set folder build/signoff/crossings.sim.$bench
     set start [clock milliseconds]
     catch {exec signoff sim $config $bench >@ stdout 2>@ stderr}
     dict set cpu $bench [expr {([clock milliseconds] - $start) / 1000.0}]
-    set csv [file join $folder spec values.csv]
-    if {![file exists $csv]} {
-        puts stderr "crossings: $bench left no values.csv"
-        continue
-    }
-    set channel [open $csv]
-    gets $channel
-    while {[gets $channel line] >= 0} {
-        lassign [split $line ,] row where value
-        if {[string is double -strict $value]} {
-            dict set values $row $where $value
+    foreach corner $corners {
+        set figures [read_figures [file join build/signoff/crossings.sim.$bench spec $bench $corner]]
+        foreach row $rows {
+            lassign [split [dict get $row figure] .] owner name
+            if {$owner eq $bench && [dict exists $figures $name]} {
+                dict set values [dict get $row name] $corner [dict get $figures $name]
+            }
         }
     }
-    close $channel
 }
 
 # TABLE
