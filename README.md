@@ -3,24 +3,25 @@
 smidge-flash is a 6-bit, 300 MS/s flash ADC hard macro for the read channel of a hard-disk drive, in IHP SG13G2 with the 1.2 V sg13_lv devices. It converts with one clock of latency. Its 63 comparators are fully differential autozero regenerative comparators, which store their own offset on the sampling capacitors in every cycle, so the input pairs stay small. The design follows the comparator of "Design of a 6-bit 800 Msample/s DSDA A/D converter for HDD read channel" (Section 3) and its direct thermometer-to-binary equations (Section 4), with the B3 equation corrected.
 
 ```
- VINP, VINN --------+------------------------------------------------------+
-                    |                                                      |
- VREFP -[64 x rppd, folded at tap 32]- VREFN                               |
+ VINP, VINN --------+--------------------------------------------------------+
+                    |                                                        |
+ VREFP -[64 x rppd, folded at tap 32]- VREFN                                 |
             tap k, tap 64-k --> 63 x adc_slice --OUTP/OUTN--> 63 x sr_latch --T0..T62--> encoder --> D[5:0]
-                                S1..S8, C1, C2, M1..M4,                     (kit buffer load)    majority,
-                                N1..N4, rppd segment                                             equations,
- CLK --> clock_gen --> PHI1/PHI1B (S3..S6), PHI2/PHI2B (S1, S2), PHI8B (S8), PHI7B (S7)          register
-   +-------------------------------------------------------------------------------------------> CLK
+                                S1..S9, C1, C2, M1..M5,                     (kit buffer load)    majority,
+ VREFP --> bias_gen --VBN-----> N1..N4, rppd segment                                             equations,
+ CLK, VINP, VINN --> clock_gen --> PHI1X (boosted), PHI2XP, PHI2XN (bootstrapped), PHI1B,        register
+                                   PHI2B, PHI7B, PHI8B
+   +---------------------------------------------------------------------------------------------> CLK
 ```
 
-Comparator k compares the input with taps k and 64-k of the string, so its threshold is (k - 32) x 12.5 mV. During autozero (CLK low) S3 and S4 put the taps on the capacitor plates P and Q, S5 and S6 close each NMOS gate onto its drain, and S7 and S8 short X to Y. When CLK rises, S3 to S6 open, S1 and S2 connect P and Q to the input lines, S8 opens once the lines have settled, and S7 opens last to start the regeneration. The static latch holds the decision through the next autozero, and the encoder registers the code on the next rising edge of CLK.
+Comparator k compares the input with taps k and 64-k of the string, so its threshold is (k - 32) x 12.5 mV. All its switches are NMOS. During autozero (CLK low) S3 and S4 put the taps on the capacitor plates P and Q, S5 and S6 close each NMOS gate onto its drain, and S7 loads X and Y, so C1 and C2 store the pair offset. Their gates sit on PHI1X, which clock_gen boosts to about 1.45 VDDA. At the start of autozero, S9A and S9B pull X and Y to VSSA and S8 shorts them, so no trace of the last decision reaches the gates, and S8 is open for the rest of autozero. When CLK rises, S3 to S6 open and S1 and S2 connect P and Q to the input lines. Their gates are bootstrapped from VINP and VINN, so their on-resistance hardly depends on the input level. S8 holds X-Y at zero while the lines settle, then opens together with S1 and S2, and S7 opens about 0.15 ns later to start the regeneration. The static latch holds the decision through the next autozero, and the encoder registers the code on the next rising edge of CLK. The slice's tail M5 mirrors a reference current that bias_gen takes from VREFP.
 
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VINP, VINN | analog in | 0.6 V common mode, ±0.2 V each | differential input, 0.8 V full scale |
-| VREFP, VREFN | analog in | 0.8 V, 0.4 V | ends of the reference string |
+| VREFP, VREFN | analog in | 0.8 V, 0.4 V | ends of the reference string; VREFP also feeds about 54 µA to the bias reference |
 | CLK | in | VDDA swing, 50 % duty | sample clock, 300 MHz |
 | RST_N | in | VDDD swing | asynchronous reset of the output register |
 | D5 to D0 | out | VDDD swing | offset-binary code, 0 below -387.5 mV |
@@ -63,17 +64,19 @@ On a fresh machine, from the project's root:
 
 ## Tools
 
-The project needs ngspice 45 with the XSPICE d_cosim model, Icarus Verilog, xschem, tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off command is `signoff`, a tool of the machine and not of this project. It judges every row of the specification from the project's benches, over the corners and mismatch samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+The project needs ngspice 45 with the XSPICE d_cosim model, Icarus Verilog, xschem, Magic, Netgen, KLayout, tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. Magic draws the slice, and KLayout makes its picture; signoff runs the kit's KLayout DRC and a Magic and Netgen LVS on it. The sign-off command is `signoff`, a tool of the machine and not of this project. It judges every row of the specification from the project's benches, over the corners and mismatch samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem schematics and symbols: adc_slice, sr_latch, clock_gen |
+| cells/ | xschem schematics and symbols: adc_slice, sr_latch, clock_gen, bias_gen |
+| layout/ | the Magic script that draws adc_slice with its string segment, and the script of its picture |
 | spice/ | the array (generated by spice/adc_array.tcl) and the top level |
 | rtl/, cosim/ | the encoder and its d_cosim wrapper |
 | benches/ | ngspice decks and their Tcl posts |
 | scripts/ | measurement procedures |
 | tests/ | tests of the encoder and of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the copy of the locked limits and the open items |
-| doc/ | design notes and the review table |
+| signoff/ | the configurations (flash_adc for the converter, adc_slice for the drawn slice), the copy of the locked limits and the open items |
+| sweeps/ | runs outside sign-off: the block benches at the crossings of the operating ranges (`make crossings`, recorded in doc/crossings.rst) |
+| doc/ | design notes, the review table, the crossings record and the picture of the slice layout (made by `make layout`) |
