@@ -184,3 +184,16 @@ Edge thresholds moved by the far slices and the bootstraps
    delay costs decision time at the slow corners (1.60 ns at slow_cold against
    1.4 ns), and with P floating after S1 opens the gate follows X more, which
    slows the regeneration.
+
+Wire loads of the drawn slice
+   The first schematic estimates were 3 fF on X and Y, 2 fF on the gates and
+   4 fF on P and Q. The extraction of the drawn slice gives 31 fF on X, 30 fF on
+   Y, 17 and 16 fF on G1 and G2 and 12 fF on P and Q, because X and Y run the
+   full width of the slice to reach both halves of the common-centroid pairs.
+   With these loads in the schematic, the 3 mV decision at slow_cold went from
+   1.60 to 1.83 ns, the memory at slow_cold from 6.8 to 23.7 mV, and the edge
+   threshold at tt from 20 to 30 mV (comparator_timing, whole sign-off run on
+   commit ceb3ad6). The offset and zeroing searches at the slow corners found no
+   threshold, because the autozero loop no longer settles within the CLK low
+   time. A shorter X and Y, or more slice current at the slow corners, is the
+   next step; the layout and the bias are sized before these loads were known.

@@ -122,8 +122,9 @@ Findings of the second review
 Findings of the review of the first whole run and of the revised plan
 ---------------------------------------------------------------------
 
-Results in the last column are from schematic runs of the named bench with
-``signoff sim`` on the final design, unless they name the whole sign-off run.
+Results in the last column are from the whole sign-off run on commit ceb3ad6,
+with the slice's schematic carrying the wire loads of its extracted layout,
+unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -142,51 +143,57 @@ Results in the last column are from schematic runs of the named bench with
        start of autozero, together with S9A and S9B, which pull X and Y to
        VSSA. The second holds X-Y while the line settles. S8 is open for the
        rest of autozero.
-     - comparator_zeroing, a 5 mV shift on M1: reduction 12.0 (tt), 37.5
-       (slow_cold), 37.9 (slow_hot), 13.4 (fast_cold), row at 5 or more met. The
-       planted fault s8_on_phi1x gives 0.97 at tt.
+     - comparator_zeroing, a 5 mV shift on M1: reduction 14.9 (tt) and 15.1
+       (fast_cold); no threshold inside ±10 mV at the slow corners, where the
+       memory of the previous decision dominates (open). Before the drawn wire
+       loads were added it was 12.0 to 37.9 at all four corners (signoff sim).
+       The planted fault s8_on_phi1x gives 0.97 at tt.
    * - R10
      - Mid-rail transmission gates at slow_cold left 7.4 mV of memory, a 208 ps
        track-delay spread and a 1.63 ns decision.
      - serious
      - S1 to S6 are NMOS. S3 to S6 are on PHI1X, boosted to about 1.45 VDDA, and
        S1, S2 on lines bootstrapped from VINP and VINN.
-     - comparator_timing: memory 0.13 mV at tt, 6.8 mV at slow_cold (row at
-       1.25 mV, open); decision 1.07 ns at tt, 1.60 ns at slow_cold (open);
-       track spread open, see R17.
+     - comparator_timing: memory 1.72 mV (tt), 23.7 mV (slow_cold), 21.9 mV
+       (slow_hot), 0.07 mV (fast_cold), row at 1.25 mV open; decision 1.46 ns
+       (tt), 1.83 ns (slow_cold), 1.73 ns (slow_hot), open; track spread open,
+       see R17.
    * - R11
      - The full-converter ramp cost 68 to 77 CPU minutes.
      - serious
      - Trapezoidal integration for the ramp, checked against gear on the first
        12 periods at tt (every thermometer level within 25 µV, every output bit
        equal), NMOS-only switches.
-     - adc_ramp CPU time in the whole sign-off run: see README.md. The 20-minute
-       budget is not met; a transient Newton iteration costs about 28 ms on the
-       loaded machine and the ramp takes about 600 iterations a period.
+     - adc_ramp took 42 to 47 minutes of wall time a run on one core with eight
+       runs sharing the machine, against the 20-minute budget, open. A transient
+       Newton iteration costs about 28 ms there and the ramp takes about 600
+       iterations a period.
    * - R12
      - 19.23 mW without the encoder left no room for it.
      - serious
      - NMOS-only switches halve the switched gate load; tail mirror at about
        110 µA at tt.
-     - adc_ramp power_mw at tt in the whole sign-off run: see README.md.
+     - adc_ramp power_mw at tt: 15.51 mW without the encoder (row at 20 mW met,
+       plan 16 mW).
    * - R13
      - The S5 and S6 dummies on a 1.5 VDDA line would see 1.69 V at fast_cold.
      - serious
      - The dummies are on the plain PHI1B line. PHI1X is about 1.40 VDDA at
        fast_cold, and the booster's devices have their wells on the boosted
        node.
-     - comparator_timing gate_stress_v: 1.366 V (tt), 1.232 V (slow_cold),
-       1.218 V (slow_hot), 1.522 V (fast_cold); 1.558 V at ff, 1.32 V, 85 C in a
-       scratch corner before the last clock-generator change. Row at 1.65 V met.
+     - comparator_timing gate_stress_v: 1.366 V (tt), 1.226 V (slow_cold),
+       1.218 V (slow_hot), 1.522 V (fast_cold); 1.527 V at ff, 1.32 V, 85 C and
+       1.533 V at ff with wcs passives (doc/crossings.rst). Row at 1.65 V met.
    * - R14
      - The far slices' kick lands on the near slice's decision.
      - serious
      - S8 opens before S7, and S1 and S2 now open with S8, so the regenerating
        slices no longer reach the input lines.
-     - comparator_timing edge_threshold_mv: 20.3 mV (tt), -5.6 mV (slow_cold),
-       -7.9 mV (slow_hot), 27.8 mV (fast_cold) against ±3.1 mV; open after
+     - comparator_timing edge_threshold_mv: -30.0 mV (tt), -47.6 mV
+       (fast_cold), not found at the slow corners, against ±3.1 mV; open after
        three recorded attempts (design notes). The groups at mean taps agreed
-       with a whole-array deck within 0.54 mV at tt.
+       with a whole-array deck within 0.54 mV at tt, in a run before the last
+       clock-generator changes.
    * - R15
      - The autozero budget compared a gate offset with an input offset.
      - minor
@@ -199,11 +206,12 @@ Results in the last column are from schematic runs of the named bench with
      - Tail M5 mirrored from bias_gen, whose reference resistor hangs from
        VREFP. Its start-up is in the startup bench.
      - comparator_reset idd_ua: 115 (tt), 54 (slow_cold), 73 (slow_hot),
-       197 (fast_cold). startup_periods 1 to 2 at every corner.
+       197 (fast_cold). startup_periods 2 or fewer at every corner and at the
+       five crossings.
    * - R17
      - The track-delay and edge budgets were looser than the model rows allow.
      - serious
      - Rows track_spread at 15 ps and edge_threshold at ±3.1 mV.
      - Both open. With S1 and S2 opening early, the track delay is read when
        they open, against the line's source, so it holds the settling error of
-       the bootstrapped line: 190 to 410 ps.
+       the bootstrapped line: 335 to 841 ps.

@@ -30,26 +30,32 @@ Comparator k compares the input with taps k and 64-k of the string, so its thres
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/flash_adc.toml` on commit ec3c080 (8 cores, 80 minutes), with every block simulated from its schematic netlist with estimated wire loads. Nothing is drawn or extracted yet, and no model exists yet.
+Every figure below comes from one whole sign-off run, `signoff run signoff/flash_adc.toml` on commit ceb3ad6 through `.ci/run` in a fresh clone (8 cores, about 55 minutes), with every block simulated from its schematic netlist. The slice's schematic carries the wire loads of its extracted layout (31 fF on X, 30 fF on Y, 17 and 16 fF on the gates); the converter benches do not yet simulate the extracted netlist itself. No model exists yet. The drawn slice passes DRC and LVS in `signoff run signoff/adc_slice.toml` (24.0 x 44.9 µm, 1077 µm²).
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| Ramp errors at 300 MS/s (missing codes + falling steps + bubbles) | 0 | 0 | 3 | 0 | 0 |
-| Missing codes | 0 | 0 | 1 | 0 | 0 |
+| Ramp errors at 300 MS/s (missing codes + falling steps + bubbles) | 0 | 2 | 16 | 17 | 4 |
+| Missing codes | 0 | 2 | 3 | 9 | 4 |
 | Falling steps | 0 | 0 | 0 | 0 | 0 |
-| Samples with a bubble | 0 | 0 | 2 | 0 | 0 |
-| Ramp errors at 400 MS/s (stretch) | 0 | 0 | | | |
-| Power at 300 MS/s (mW), without the encoder | 20 at tt | 19.23 | 11.38 | 12.65 | 31.05 |
-| Decision time, 3 mV overdrive (ns) | 1.4 at the slow corners | 1.28 | 1.63 | 1.62 | 0.93 |
-| Switch order margin (ps) | 0 or more | 109 | 179 | 172 | 74 |
-| Reset loop gain (gmP - gds)·R7/2 | below 1 | 0.79 | 0.83 | 0.88 | 0.77 |
-| Ad | | 7.1 | 8.1 | 11.4 | 6.9 |
-| Slice supply current (µA) | | 141 | 53 | 75 | 266 |
-| Residual offset sigma, 40 seeds (mV) | 2 at the slow corners | | 8.27 | 6.11 | |
-| Offset sigma with zeroing held off, 40 seeds (mV) | stretch | | 3.40 | 3.24 | |
-| Threshold error of slices 1 and 63 (mV) | 12.5 | 8.3 | -9.8 | not found | 15.5 |
+| Samples with a bubble | 0 | 0 | 13 | 8 | 0 |
+| Ramp errors at 400 MS/s (stretch) | 0 | 3 | | | |
+| Power at 300 MS/s (mW), without the encoder | 20 at tt | 15.51 | 9.55 | 10.68 | 23.02 |
+| Decision time, 3 mV overdrive (ns) | 1.4 at the slow corners | 1.46 | 1.83 | 1.73 | 1.07 |
+| Switch order margin (ps) | 0 or more | 166 | 295 | 285 | 109 |
+| Reset loop gain (gmP - gds)·R7/2 | below 1 | 0.86 | 0.89 | 0.92 | 0.86 |
+| Ad | | 11.5 | 15.9 | 20.9 | 11.7 |
+| Slice supply current, comparator_reset (µA) | | 115 | 54 | 73 | 197 |
+| Threshold error of slices 1 and 63 (mV) | ±3.1 | -30.0 | not found | not found | -47.6 |
+| Memory of a full-scale previous sample (mV) | 1.25 | 1.72 | 23.7 | 21.9 | 0.07 |
+| Track-delay spread at 0.4, 0.6, 0.8 V (ps) | 15 | 467 | 335 | 371 | 841 |
+| Largest gate-source or gate-drain voltage (V) | 1.65 | 1.366 | 1.226 | 1.218 | 1.522 |
+| Autozero reduction of a 5 mV shift on M1 | 5 or more | 14.9 | not found | not found | 15.1 |
+| Periods to start up | 8 | 2 or fewer at every corner | | | |
+| Residual offset sigma, 40 seeds (mV) | 2 at the slow corners | | not found | not found | |
 
-At tt the power splits into 18.95 mW from VDDA, 0.28 mW from the references and 3 µW in the VDDD input buffers. The rows that are not met, and the parts not built yet, stand in `signoff/pending` with their reasons. Each full-converter ramp takes 68 to 77 CPU minutes, so the sign-off run needs about 7.6 CPU hours in all.
+At tt the power splits into 15.19 mW from VDDA, 0.32 mW from the references and 3 µW in the VDDD input buffers; the clock generator draws 4.6 mA of it. "Not found" means that the search found no threshold inside its window, because the comparator keeps a memory of its previous decision at the slow corners. The rows that are not met, and the parts not built yet, stand in `signoff/pending` with their reasons.
+
+Each full-converter ramp took 42 to 47 minutes of wall time on one core with eight runs sharing the machine, comparator_timing 3.5 to 4.5 minutes a corner, comparator_zeroing about 2.6 minutes, a comparator_offset sample about 1.2 minutes, startup about 1 minute and comparator_reset 8 seconds. The block benches at the crossings of the operating ranges are recorded in doc/crossings.rst.
 
 ## Use
 
@@ -57,8 +63,10 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the cells, builds the encoder and runs the 128-sample ramp of the whole converter at the typical corner, printing the figures and the code of every sample; the 400 MS/s point runs beside it, each on one core for about 70 minutes |
+| `make sim` | netlists the cells, draws the slice, builds the encoder and runs the 128-sample ramp of the whole converter at the typical corner, printing the figures and the code of every sample; the 400 MS/s point runs beside it, each on one core for about 45 minutes |
 | `make test` | builds everything, runs the project's own tests (the exhaustive encoder test and the tests of the measurement scripts), then `signoff run` on each configuration in signoff/ and prints the open items |
+| `make layout` | draws adc_slice with Magic into build/layout/ and renews doc/adc_slice_layout.png |
+| `make crossings` | runs comparator_reset, startup and comparator_timing once at the crossings of the operating ranges and writes doc/crossings.rst, about 10 minutes on 8 cores |
 
 `.ci/run` installs what the build needs and calls `make test`.
 
