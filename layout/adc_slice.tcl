@@ -23,39 +23,43 @@ close $source
 # mirrored. DUMN and DUMP are dummy fingers, sized as one finger of M1 and M3.
 # S9 has one finger, so each of its two units is drawn at half its width. LVS merges
 # the two units back into one device.
+# Every device on X or Y sits in the core, inner and load rows, so X and Y stay
+# within three channels. Drain and source are swapped where that puts an X or Y
+# contact next to the axis, or in the middle of a two-finger unit, where its
+# two fingers share it.
 set rows {
     switch {
-        S8  1 X    PHI8B  Y     0
-        S9A 1 X    PHI8B  N9   -1
-        S9B 1 Y    PHI8B  N9    1
-        S9  2 N9   PHI2B  VSSA -1
-        S9  2 N9   PHI2B  VSSA  1
+        M5  1 VSSA VBN    CS    0
         S1  1 VINP PHI2XP P    -1
         S2  1 VINN PHI2XN Q     1
         S1D 1 P    PHI2B  P    -1
         S2D 1 Q    PHI2B  Q     1
         S3  1 REFP PHI1X  P    -1
         S4  1 REFN PHI1X  Q     1
-        S5  1 G1   PHI1X  X    -1
-        S6  1 G2   PHI1X  Y     1
-        S5D 1 G1   PHI1B  G1   -1
-        S6D 1 G2   PHI1B  G2    1
     }
     core {
-        M5   1 CS   VBN  VSSA  0
-        M2   2 Y    G2   CS   -1
-        M2   2 Y    G2   CS    1
-        M1   2 X    G1   CS   -1
-        M1   2 X    G1   CS    1
-        DUMN 1 VSSA VSSA VSSA -1
-        DUMN 1 VSSA VSSA VSSA  1
+        S7   1 X    PHI7B Y     0
+        M2   2 CS   G2    Y    -1
+        M2   2 CS   G2    Y     1
+        M1   2 CS   G1    X    -1
+        M1   2 CS   G1    X     1
+        DUMN 1 VSSA VSSA  VSSA -1
+        DUMN 1 VSSA VSSA  VSSA  1
     }
-    inverter {
-        S7  1 X    PHI7B Y     0
-        N1N 1 XB   X     VSSA -1
-        N2N 1 YB   Y     VSSA  1
-        N3N 1 OUTN XB    VSSA -1
-        N4N 1 OUTP YB    VSSA  1
+    inner {
+        S8  1 X    PHI8B  Y     0
+        S9A 1 N9   PHI8B  X    -1
+        S9B 1 N9   PHI8B  Y     1
+        N1N 1 XB   X      VSSA -1
+        N2N 1 YB   Y      VSSA  1
+        S9  2 N9   PHI2B  VSSA -1
+        S9  2 N9   PHI2B  VSSA  1
+        S5  1 G1   PHI1X  X    -1
+        S6  1 G2   PHI1X  Y     1
+        N3N 1 VSSA XB     OUTN -1
+        N4N 1 VSSA YB     OUTP  1
+        S5D 1 G1   PHI1B  G1   -1
+        S6D 1 G2   PHI1B  G2    1
     }
     load {
         M4   2 Y    X    VDDA -1
@@ -75,29 +79,35 @@ set rows {
 # sources of the row above, so that no two stubs of a channel overlap. A net that
 # ends the first group and starts the second has one track, the one between the
 # groups. A pair such as P/Q shares one track, P left of the axis and Q right of
-# it. A third net written between them (REFP/N9/REFN) takes the middle of the
-# track, and a rail placed there is drawn only as far as it reaches. X and Y, and
-# G1 and G2, run the full width where both halves of a common-centroid pair reach
-# them, so each lies between quiet tracks of its own, never next to a clock line.
+# it. A third net written between them takes the middle of the track, and a rail
+# placed there is drawn only as far as it reaches. A dot is an empty track. X and Y
+# take the tracks nearest their devices, to keep their stubs short, with an
+# empty track between them and every other track of the channel.
 set channels {
-    {{} {VINP REFP/N9/REFN P/Q G1/VSSA/G2 X/Y VINN}}
-    {{PHI8B PHI2XP PHI2XN PHI2B PHI1X PHI1B VSSA} {VSSA Y CS X VSSA}}
-    {{VSSA G1 VBN G2 VSSA} {VSSA OUTN/OUTP XB/YB X/Y}}
-    {{PHI7B VSSA XB/YB X/Y} {OUTN/OUTP XB/YB VDDA X VDDA Y VDDA}}
-    {{VDDA X VDDA Y VDDA XB/YB} {}}
+    {{} {VINP REFP/REFN P/Q VSSA VINN CS}}
+    {{PHI2XP PHI2XN PHI2B PHI1X VBN} {VSSA CS . X . Y}}
+    {{PHI7B VSSA G2 . G1 VSSA} {VSSA OUTN/OUTP XB/YB N9 G1/G2 . X/Y}}
+    {{X/Y . PHI1B PHI1X PHI2B PHI8B XB/YB} {. VDDA OUTN/OUTP XB/YB . Y . X}}
+    {{X . Y . VDDA XB/YB} {}}
 }
 set rails {VINP VINN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN VDDA VSSA}
 
-# Metal4 column of each net that spans channels, from the slice axis. The VSSA
-# column between X and Y shields them from each other.
-set columns {VSSA 0 X -0.6 Y 0.6 OUTN -1.2 OUTP 1.2 XB -1.8 YB 1.8 P -9.0 Q 9.0 G1 -10.25 G2 10.25}
+# Metal4 column of each net that spans channels, from the slice axis. X and Y rise
+# on Metal5 instead, farther from the rails that they cross.
+set columns {
+    CS 0 X -1.5 Y 1.5 XB -5.7 YB 5.7 OUTN -7.25 OUTP 7.25 P -9.0 Q 9.0 G1 -10.25 G2 10.25
+}
+
+# PHI1X and PHI2B drive both the switch and the inner row. Their two rails are
+# joined on Metal5, on both sides of the axis, because every join crosses the G1 or
+# G2 tracks and a join on one side only couples the clock into one gate.
+set joins {PHI1X -8.3 PHI1X 8.3 PHI2B -8.9 PHI2B 8.9}
 set capoffset 5.7
 
 set pitch 0.55
 
-# Space between diffusions of each row. The switch row holds the most devices, so it
-# is drawn tighter to stay within the 24 um that the string segment sets.
-set gap {switch 0.55 core 0.6 inverter 0.6 load 0.6}
+# Space between diffusions of each row
+set gap {switch 0.55 core 0.6 inner 0.6 load 0.6}
 
 # DRAWING PRIMITIVES
 proc snap {v} {
@@ -354,13 +364,27 @@ foreach record $tracks {
     if {$net eq "VSSA" && "$c,$group,$net" in $across} {cut via3 0.6 $y}
 }
 
+# Height spanned by every column that ends on tracks only
+set colspan {}
+foreach {net dx} $columns {
+    if {$net in {P Q G1 G2}} continue
+    set ys {}
+    foreach record $tracks {
+        lassign $record c group n y
+        if {$n eq $net} {lappend ys $y}
+    }
+    set ys [lsort -real $ys]
+    dict set colspan $net [list [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}]]
+}
+
 # CAPACITORS
-# C1 and C2 side by side over the rows: bottom plates (P, Q) on Metal5, top plates
-# (G1, G2) on TopMetal1, strapped out to a Metal5 island beside each plate.
-set ycap [expr {$height - 4.3}]
+# C1 and C2 side by side over the switch row, just above the RHI strap: bottom
+# plates (P, Q) on Metal5, top plates (G1, G2) on TopMetal1, strapped out to a
+# Metal5 island beside each plate.
 set capend {}
 foreach name {C1 C2} side {-1 1} top {G1 G2} bottom {P Q} {
     lassign [dict get $size $name] cw cl
+    set ycap [expr {$yhigh + 0.75 + $cl / 2.0}]
     set cap [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cl]
     load adc_slice
     set xcap [expr {$axis + $side * $capoffset}]
@@ -378,13 +402,21 @@ foreach name {C1 C2} side {-1 1} top {G1 G2} bottom {P Q} {
     rect m6 [expr {min($xfar, $xcap)}] [expr {$ycap - 0.82}] [expr {max($xfar, $xcap)}] [expr {$ycap + 0.82}]
     dict set capend $top $ycap
 
-    # VDDA shield on Metal4 between the bottom plate and the tracks below it
-    set inner [expr {$axis + $side * ([dict get $columns YB] + 0.45)}]
+    # VSSA shield on Metal4 between the bottom plate and the tracks below it,
+    # stopping short of every column that passes under the plate
+    set clear 0
+    dict for {net span} $colspan {
+        set dx [dict get $columns $net]
+        if {$dx * $side > 0 && abs($dx) < abs([dict get $columns $bottom]) && [lindex $span 1] > $ycap - $half && [lindex $span 0] < $ycap + $half} {
+            set clear [expr {max($clear, abs($dx))}]
+        }
+    }
+    set inner [expr {$axis + $side * max($clear + 0.45, $capoffset - $cw / 2.0 - 0.3)}]
     set outer [expr {$xb - $side * 0.45}]
     rect m4 [expr {min($inner, $outer)}] [expr {$ycap - $half}] [expr {max($inner, $outer)}] [expr {$ycap + $half}]
     foreach record $tracks {
         lassign $record c group net y
-        if {$net eq "VDDA" && abs($y - $ycap) < $half - 0.3} {
+        if {$net eq "VSSA" && abs($y - $ycap) < $half - 0.3} {
             foreach fraction {0.1 0.5 0.9} {
                 cut via3 [expr {$inner + $fraction * ($outer - $inner)}] $y
             }
@@ -398,23 +430,39 @@ foreach {net dx} $columns {
     set ys {}
     foreach record $tracks {
         lassign $record c group n y
-        if {$n eq $net || ($net eq "VSSA" && $n in {X Y})} {
-            if {$n eq $net} {
-                cut via3 $x $y
-                land $c $group $net $x
-            }
+        if {$n eq $net} {
+            if {$net in {X Y}} {stack $x $y 3 5} else {cut via3 $x $y}
+            land $c $group $net $x
             lappend ys $y
         }
     }
     if {[dict exists $capend $net]} {lappend ys [dict get $capend $net]}
     set ys [lsort -real $ys]
-    rect m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.2}]
+    set layer [expr {$net in {X Y} ? "m5" : "m4"}]
+    rect $layer [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# Clock joins
+foreach {net dx} $joins {
+    set x [expr {$axis + $dx}]
+    set ys {}
+    foreach record $tracks {
+        lassign $record c group n y
+        if {$n eq $net} {
+            stack $x $y 3 5
+            lappend ys $y
+        }
+    }
+    set ys [lsort -real $ys]
+    rect m5 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.2}]
 }
 
 # TRACKS
+# Rails are 0.3 um wide, signals the minimum 0.2 um and at least 0.8 um long (M3.d).
 foreach record $tracks {
     lassign $record c group net y side
     set key $c,$group,$net
+    set halfwidth [expr {$net in $rails ? 0.15 : 0.1}]
     if {$key in $across} {
         set x1 0
         set x2 $width
@@ -426,16 +474,16 @@ foreach record $tracks {
         }
         if {$side < 0} {
             set x2 [expr {[lindex $xs end] + 0.145}]
-            set x1 [expr {min([lindex $xs 0] - 0.2, $x2 - 0.6)}]
+            set x1 [expr {min([lindex $xs 0] - 0.2, $x2 - 0.8)}]
         } else {
             set x1 [expr {[lindex $xs 0] - 0.145}]
-            set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 0.6)}]
+            set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 0.8)}]
         }
     } else {
         if {![info exists reach($key)]} continue
         set xs [lsort -real $reach($key)]
         set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-        set half [expr {max(([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.2, 0.3)}]
+        set half [expr {max(([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.2, 0.4)}]
         set x1 [expr {$middle - $half}]
         set x2 [expr {$middle + $half}]
     }
@@ -449,7 +497,7 @@ foreach record $tracks {
         }
     }
     lappend drawn($y) $net $x1 $x2
-    rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect m3 $x1 [expr {$y - $halfwidth}] $x2 [expr {$y + $halfwidth}]
 }
 
 # PORTS

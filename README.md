@@ -30,7 +30,7 @@ Comparator k compares the input with taps k and 64-k of the string, so its thres
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/flash_adc.toml` on commit ceb3ad6 through `.ci/run` in a fresh clone (8 cores, about 55 minutes), with every block simulated from its schematic netlist. The slice's schematic carries the wire loads of its extracted layout (31 fF on X, 30 fF on Y, 17 and 16 fF on the gates); the converter benches do not yet simulate the extracted netlist itself. No model exists yet. The drawn slice passes DRC and LVS in `signoff run signoff/adc_slice.toml` (24.0 x 44.9 µm, 1077 µm²).
+Every figure below comes from one whole sign-off run, `signoff run signoff/flash_adc.toml` on commit ceb3ad6 through `.ci/run` in a fresh clone (8 cores, about 55 minutes), with every block simulated from its schematic netlist. The slice's schematic carries the wire loads of its extracted layout (31 fF on X, 30 fF on Y, 17 and 16 fF on the gates); the converter benches do not yet simulate the extracted netlist itself. No model exists yet. The drawn slice passes DRC and LVS in `signoff run signoff/adc_slice.toml` (24.0 x 49.75 µm, 1194 µm²).
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
