@@ -168,7 +168,7 @@ xseg64 vrefp tap63 0 rppd w={segw} l={segl} m=1 b={segb}
 * which the operating point fails at slow_cold.
 .nodeset v(q1)=0 v(qb1)={vdd} v(q32)=0 v(qb32)={vdd} v(q63)=0 v(qb63)={vdd}
 .nodeset v(qg1)=0 v(qbg1)={vdd} v(qg2)=0 v(qbg2)={vdd} v(qg3)=0 v(qbg3)={vdd} v(qg4)=0 v(qbg4)={vdd}
-.nodeset v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.a2b)={vdd} v(xclock.a2bs)={vdd} v(xclock.a8_s)={vdd} v(xclock.b2)={vdd} v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.f1)={vdd}
+.nodeset v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.a2b)={vdd} v(xclock.a2bs)={vdd} v(xclock.a8_s)={vdd} v(xclock.b2)={vdd} v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.e2)=0 v(xclock.e3)={vdd} v(xclock.f1)={vdd}
 .nodeset v(xclock.f7)={vdd} v(xclock.f8)={vdd} v(xclock.g8)={vdd} v(xclock.h1)={vdd} v(xclock.h1_s)={vdd} v(xclock.h2n)={vdd} v(xclock.h2p)={vdd} v(xclock.k1)={vdd} v(xclock.kg)={vdd}
 .nodeset v(xclock.n2)={vdd} v(xclock.r8)={vdd} v(xclock.t1)={vdd} v(xclock.t2n)={vdd} v(xclock.t2p)={vdd} v(xclock.w1)={vdd} v(xclock.w2n)={vdd} v(xclock.w2p)={vdd} v(xclock.x8)={vdd}
 .nodeset v(xclock.x8_p)={vdd} v(xclock.y7)={vdd} v(xclock.cd1)={vdd} v(xclock.cd2)=0
@@ -295,7 +295,7 @@ save clk phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vinp vinn inps inns vbn vdd
 + xslice32.p xslice32.q xslice32.g1 xslice32.g2 xslice32.x xslice32.y
 + xslice63.p xslice63.q xslice63.g1 xslice63.g2 xslice63.x xslice63.y xslice63.cs xslice63.xb xslice63.yb xslice63.n9
 + xclock.a1 xclock.a1_s xclock.a2 xclock.a2b xclock.a2b_s xclock.a2bs xclock.a2bs_s xclock.a2bs_t xclock.a2f xclock.a2s xclock.a8 xclock.a8_s xclock.b1
-+ xclock.b2 xclock.c1 xclock.c2 xclock.d1 xclock.d7 xclock.d8 xclock.e1 xclock.f1 xclock.f2 xclock.f7 xclock.f8 xclock.g8 xclock.h1
++ xclock.b2 xclock.c1 xclock.c2 xclock.d1 xclock.d7 xclock.d8 xclock.e1 xclock.e2 xclock.e3 xclock.f1 xclock.f2 xclock.f7 xclock.f8 xclock.g8 xclock.h1
 + xclock.h1_s xclock.h2n xclock.h2p xclock.k1 xclock.k2n xclock.k2p xclock.kb xclock.kb_s xclock.kg xclock.kg_s xclock.m1 xclock.m2b xclock.m2n
 + xclock.m2p xclock.n1 xclock.n2 xclock.r8 xclock.t1 xclock.t2n xclock.t2p xclock.w1 xclock.w2n xclock.w2p xclock.x8 xclock.x8_p xclock.x8_s
 + xclock.y7 xclock.y7_s xclock.z7 xclock.cd1 xclock.cd2
@@ -348,7 +348,7 @@ wrdata timing_waves.txt v(clk) v(phi1x) v(phi1b) v(phi2xp) v(phi2xn) v(phi2b) v(
 + v(xslice32.p) v(xslice32.q) v(xslice32.g1) v(xslice32.g2) v(xslice32.x) v(xslice32.y)
 + v(xslice63.p) v(xslice63.q) v(xslice63.g1) v(xslice63.g2) v(xslice63.x) v(xslice63.y) v(xslice63.cs) v(xslice63.xb) v(xslice63.yb) v(xslice63.n9)
 + v(xclock.a1) v(xclock.a1_s) v(xclock.a2) v(xclock.a2b) v(xclock.a2b_s) v(xclock.a2bs) v(xclock.a2bs_s) v(xclock.a2bs_t) v(xclock.a2f) v(xclock.a2s) v(xclock.a8) v(xclock.a8_s) v(xclock.b1)
-+ v(xclock.b2) v(xclock.c1) v(xclock.c2) v(xclock.d1) v(xclock.d7) v(xclock.d8) v(xclock.e1) v(xclock.f1) v(xclock.f2) v(xclock.f7) v(xclock.f8) v(xclock.g8) v(xclock.h1)
++ v(xclock.b2) v(xclock.c1) v(xclock.c2) v(xclock.d1) v(xclock.d7) v(xclock.d8) v(xclock.e1) v(xclock.e2) v(xclock.e3) v(xclock.f1) v(xclock.f2) v(xclock.f7) v(xclock.f8) v(xclock.g8) v(xclock.h1)
 + v(xclock.h1_s) v(xclock.h2n) v(xclock.h2p) v(xclock.k1) v(xclock.k2n) v(xclock.k2p) v(xclock.kb) v(xclock.kb_s) v(xclock.kg) v(xclock.kg_s) v(xclock.m1) v(xclock.m2b) v(xclock.m2n)
 + v(xclock.m2p) v(xclock.n1) v(xclock.n2) v(xclock.r8) v(xclock.t1) v(xclock.t2n) v(xclock.t2p) v(xclock.w1) v(xclock.w2n) v(xclock.w2p) v(xclock.x8) v(xclock.x8_p) v(xclock.x8_s)
 + v(xclock.y7) v(xclock.y7_s) v(xclock.z7) v(xclock.cd1) v(xclock.cd2)
