@@ -1,92 +1,24 @@
+source [file join [file dirname [file normalize [info script]]] .. scripts slice_netlist.tcl]
+
 namespace eval timing {
-    # switch: its device in adc_slice, and the threshold table of that device
+    # switch: the nets of its channel and its gate in adc_slice
     variable switches {
-        s1 {S1 s1} s2 {S2 s1} s3 {S3 s3} s4 {S4 s3} s5 {S5 s5} s6 {S6 s5} s7 {S7 s7} s8 {S8 s8}
+        s1 {VINP P PHI2XP} s2 {VINN Q PHI2XN} s3 {REFP P PHI1X} s4 {REFN Q PHI1X}
+        s5 {G1 X PHI1X} s6 {G2 Y PHI1X} s7 {X Y PHI7B} s8 {X Y PHI8B}
     }
+    # switch: the threshold table of its reference device
+    variable keys {s1 s1 s2 s1 s3 s3 s4 s3 s5 s5 s6 s5 s7 s7 s8 s8}
     variable tables {s1 s3 s5 s7 s8}
+    variable notes {}
 }
 
 # NETLISTS
-# SPICE lines with continuations joined and comments dropped
-proc timing::spice_lines {path} {
-    set channel [open $path]
-    set lines {}
-    while {[gets $channel line] >= 0} {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                close $channel
-                error "$path starts with a continuation line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
-    close $channel
-    return $lines
-}
-
-# Nodes, name and model of an instance line, without its parameters
-proc timing::instance_fields {line} {
-    set fields {}
-    foreach word [regexp -all -inline {\S+} $line] {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        lappend fields [string tolower $word]
-    }
-    return $fields
-}
-
-# Every subcircuit of cells.spice: its ports, its MOS devices {name model d g s b} and
-# its instances of other subcircuits {name model nodes}.
-proc timing::read_cells {path} {
-    set cells [dict create]
-    set current ""
-    foreach line [spice_lines $path] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
-            set current [string tolower $name]
-            dict set cells $current [dict create ports [instance_fields $rest] devices {} instances {}]
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            set current ""
-            continue
-        }
-        if {$current eq "" || ![string match -nocase x* $line]} {
-            continue
-        }
-        set fields [instance_fields $line]
-        set model [lindex $fields end]
-        if {[regexp {^sg13_(lv|hv)_[np]mos$} $model]} {
-            if {[llength $fields] != 6} {
-                error "MOS device [lindex $fields 0] of $current does not have four nodes"
-            }
-            dict with cells $current {
-                lappend devices [list [lindex $fields 0] $model {*}[lrange $fields 1 4]]
-            }
-        } else {
-            dict with cells $current {
-                lappend instances [list [lindex $fields 0] $model [lrange $fields 1 end-1]]
-            }
-        }
-    }
-    if {![dict size $cells]} {
-        error "no subcircuit in $path"
-    }
-    return $cells
-}
-
 # Top-level instances of the deck that was run: name -> {model nodes}
 proc timing::read_deck {path} {
     set instances [dict create]
     set depth 0
     set control 0
-    foreach line [spice_lines $path] {
+    foreach line [netlist::spice_lines $path] {
         if {[regexp -nocase {^\.subckt} $line]} {
             incr depth
         } elseif {[regexp -nocase {^\.ends} $line]} {
@@ -96,7 +28,7 @@ proc timing::read_deck {path} {
         } elseif {[regexp -nocase {^\.endc} $line]} {
             set control 0
         } elseif {$depth == 0 && !$control && [string match -nocase x* $line]} {
-            set fields [instance_fields $line]
+            set fields [netlist::instance_fields $line]
             dict set instances [lindex $fields 0] [list [lindex $fields end] [lrange $fields 1 end-1]]
         }
     }
@@ -420,27 +352,36 @@ proc timing::event {waves table switch kind from to label} {
 }
 
 # Event times of one slice in the cycle whose CLK rise is at start. The switch devices and
-# their nets come from the simulated netlist, so a change of wiring is measured.
+# their nets come from the simulated netlist, so a change of wiring is measured. The
+# parallel fingers of a switch share its nets, so the first one stands for all.
 proc timing::slice_events {waves table cells deck instance start} {
     variable switches
+    variable keys
+    variable notes
+    set instance [string tolower $instance]
+    if {![dict exists $deck $instance]} {
+        error "the deck has no instance $instance"
+    }
+    set model [lindex [dict get $deck $instance] 0]
+    set found [netlist::switches $cells $model $switches]
     set devices [dict create]
     foreach device [flatten $cells $deck $instance] {
-        dict set devices [string range [lindex $device 0] [string length $instance.x] end] $device
+        dict set devices [lindex $device 0] $device
     }
     set from [expr {$start - 0.3e-9}]
     set to [expr {$start + 1.6e-9}]
     set events [dict create]
-    dict for {name members} $switches {
-        set switch {}
-        foreach {device key} $members {
-            set device [string tolower $device]
-            if {![dict exists $devices $device]} {
-                error "$instance has no device X[string toupper $device]"
+    dict for {name entry} $found {
+        lassign $entry wired names
+        set wanted [string tolower [lindex [dict get $switches $name] 2]]
+        if {$wired ne $wanted} {
+            set note "[string toupper $name] of $model has its gate on [string toupper $wired], not [string toupper $wanted]"
+            if {$note ni $notes} {
+                lappend notes $note
             }
-            lassign [dict get $devices $device] path model drain gate source
-            set type [expr {[string match *nmos $model] ? "nmos" : "pmos"}]
-            lappend switch [list $type $key $gate $drain $source]
         }
+        lassign [dict get $devices $instance.[lindex $names 0]] path kind drain gate source
+        set switch [list [list nmos [dict get $keys $name] $gate $drain $source]]
         set kind [expr {$name in {s1 s2} ? "close" : "open"}]
         dict set events $name [event $waves $table $switch $kind $from $to "$name of $instance"]
     }
@@ -591,10 +532,11 @@ proc timing::stress_figures {waves cells deck plan} {
 
 # FIGURES
 proc timing::figures {directory} {
+    variable notes {}
     set log [file join $directory run.log]
     set table [read_thresholds $log]
     set plan [read_plan $log]
-    set cells [read_cells [file join $directory cells.spice]]
+    set cells [netlist::read_cells [file join $directory cells.spice]]
     set deck [read_deck [file join $directory run.sp]]
     set waves [read_waves [file join $directory timing_waves.txt]]
     return [dict merge \
@@ -605,7 +547,12 @@ proc timing::figures {directory} {
 }
 
 proc timing::main {directory} {
+    variable notes
     set figures [figures $directory]
+    puts "adc_slice simulated from its [netlist::origin [file join $directory cells.spice] adc_slice] netlist"
+    foreach note $notes {
+        puts $note
+    }
     dict for {name value} $figures {
         if {$name eq "gate_stress_device"} {
             puts "largest gate stress on [lindex $value 0], gate to [lindex $value 1]"

@@ -61,6 +61,9 @@ Xwire9 vinn 0 cparasitic C=300f
 * reduction is that over residual_mv, about 1 + Ad, with Ad printed by comparator_reset and
 * alpha measured as in comparator_offset. The first autozero starts from the operating point,
 * where the booster has not lifted PHI1X yet, so only the second one counts.
+* Extraction splits M1 into fingers with new names, so this deck is run by
+* comparator_zeroing.tcl, which finds the fingers in the netlist and writes each alter
+* line below once for every finger, in place of the M1 placeholder.
 .csparam vdd={vdd}
 
 .control
@@ -75,7 +78,7 @@ let threshold = vector(2)
 let case = 0
 while case < 2
   let delta = case * shift
-  alter @n.xslice.xm1.nsg13_lv_nmos[delvto] = $&delta
+  alter @n.xslice.{M1}.nsg13_lv_nmos[delvto] = $&delta
   let lo = -0.010
   let hi = 0.010
   let step = 0
@@ -83,7 +86,7 @@ while case < 2
     let mid = (lo + hi) / 2
     alterparam vdiff = $&mid
     reset
-    alter @n.xslice.xm1.nsg13_lv_nmos[delvto] = $&delta
+    alter @n.xslice.{M1}.nsg13_lv_nmos[delvto] = $&delta
     tran 20p 5.5n
     let lead = v(xslice.y) - v(xslice.x)
     meas tran decision find lead at=5.45n

@@ -197,3 +197,72 @@ Wire loads of the drawn slice
    threshold, because the autozero loop no longer settles within the CLK low
    time. A shorter X and Y, or more slice current at the slow corners, is the
    next step; the layout and the bias are sized before these loads were known.
+
+Slice simulated from its extraction
+   signoff/flash_adc.toml now simulates adc_slice from its extracted netlist
+   (capacitance only). Extraction renumbers the devices and splits M1 to M5
+   into fingers, so the comparator_timing post finds each switch by the two
+   nets of its channel and its gate net, and comparator_zeroing became a
+   command bench that finds the fingers of M1 (X to CS, gate G1) and shifts
+   every one of them. A switch whose gate sits on another net is still
+   measured as wired. Both planted faults now patch the layout script as well,
+   because the extraction does not follow the schematic. On the schematic with
+   its wire loads, the new post and the command bench give the figures of the
+   old ones exactly.
+
+   At tt the two netlists give:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Schematic with wire loads
+        - Extracted
+      * - decision_ns
+        - 1.464
+        - 1.243
+      * - order_margin_ps
+        - 166.3
+        - 181.9
+      * - edge_threshold_mv
+        - -30.0
+        - -25.6
+      * - memory_mv
+        - 1.72
+        - 32.67
+      * - track_spread_ps
+        - 466.7
+        - 1246.6
+      * - gate_stress_v
+        - 1.366
+        - 1.371
+      * - residual_mv
+        - 0.625
+        - no threshold inside ±10 mV
+      * - reduction
+        - 14.89
+        - not measured
+      * - open_mv
+        - 9.30
+        - 8.89
+      * - alpha
+        - 0.537
+        - 0.562
+
+   Each extracted slice puts 11.6 fF on PHI1X, about 0.73 pF over the array on
+   top of the 0.3 pF of line load that the benches add, and PHI1X then reaches
+   only 1.43 V instead of 1.73 V (comparator_timing, before cycle 5). S4 passes REFN of slice 1 (0.79 V)
+   with little overdrive, so Q is still 33 mV off its tap when autozero ends.
+   In comparator_zeroing P - Q sits about 24 mV off the input after S1 and S2
+   have closed, and both searches decide one way over the whole window. The
+   extraction also shows couplings that the schematic loads do not have: 2.1 fF
+   from G2 to RHI and 1.5 fF from VINN to each of X and Y. Whether the line
+   loads of the benches now count the slice rails twice has still to be settled
+   before the booster is resized.
+
+   On the extraction the planted s7_on_phi2b fault leaves order_margin_ps
+   positive (101 ps at tt, 118 ps at fast_cold, against 182 and 118 ps
+   without it). The switch_order row fails
+   all the same, since slice 32 then never decides and the decision measure of
+   comparator_timing finds nothing. The s8_on_phi1x fault can no longer be
+   shown, because the clean zeroing_reduction row fails at tt as well.

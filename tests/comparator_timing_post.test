@@ -158,13 +158,45 @@ proc write_log {directory args} {
     close $channel
 }
 
+# Device lines as Magic writes them: in another order, renumbered from X0, nets of inner
+# nodes in lower case, drain and source swapped on every other device, S1 in two
+# parallel fingers and M1 in four
+proc extract {devices} {
+    set split {}
+    foreach device $devices {
+        set copies 1
+        if {[lindex $device 0] in {XS1 XM1}} {
+            set copies [dict get {XS1 2 XM1 4} [lindex $device 0]]
+        }
+        for {set i 0} {$i < $copies} {incr i} {
+            lappend split $device
+        }
+    }
+    set result {}
+    set index 0
+    foreach device [lreverse $split] {
+        lassign $device name drain gate source body model
+        set nodes [lmap node [list $drain $gate $source] {
+            expr {$node in {X Y P Q G1 G2 CS XB YB} ? [string tolower $node] : $node}
+        }]
+        lassign $nodes drain gate source
+        if {$index % 2} {
+            lassign [list $source $drain] drain source
+        }
+        lappend result "X$index $drain $gate $source $body $model ad=0.34p [join [lrange $device 6 end]]"
+        incr index
+    }
+    lappend result "Cw0 x VSSA 3.1e-14" "Cw1 OUTN y 1.2e-15" "Rtie0 VSSA 0 1m"
+    return $result
+}
+
 # options: s7 NET puts the gate of S7 on NET, drop DEVICE leaves a device out,
-# subckt NAME renames the slice, extra LINES adds lines to the clock generator
+# subckt NAME renames the slice, extra LINES adds lines to the clock generator, and
+# extracted 1 writes the slice as an extraction does (see extract)
 proc write_cells {directory args} {
-    array set option {s7 PHI7B drop {} subckt adc_slice extra {}}
+    array set option {s7 PHI7B drop {} subckt adc_slice extra {} extracted 0}
     array set option $args
-    set lines [list ".subckt $option(subckt) VINP VINN REFP REFN RLO RHI PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN OUTP OUTN VDDA VSSA"]
-    lappend lines "*.PININFO VINP:I VINN:I"
+    set devices {}
     foreach device [list \
         "XS1 VINP PHI2XP P VSSA sg13_lv_nmos" "XS2 VINN PHI2XN Q VSSA sg13_lv_nmos" \
         "XS1D P PHI2B P VSSA sg13_lv_nmos" "XS2D Q PHI2B Q VSSA sg13_lv_nmos" \
@@ -179,9 +211,18 @@ proc write_cells {directory args} {
         "XN3P OUTN XB VDDA VDDA sg13_lv_pmos" "XN3N OUTN XB VSSA VSSA sg13_lv_nmos" \
         "XN4P OUTP YB VDDA VDDA sg13_lv_pmos" "XN4N OUTP YB VSSA VSSA sg13_lv_nmos"] {
         if {[lindex $device 0] ne $option(drop)} {
-            lappend lines "$device w=1u l=0.13u ng=1 m=1"
+            lappend devices "$device w=1u l=0.13u ng=1 m=1"
         }
     }
+    set lines {}
+    if {$option(extracted)} {
+        lappend lines "* $option(subckt), extracted by Magic"
+        set devices [extract $devices]
+    } else {
+        lappend lines "* $option(subckt)"
+    }
+    lappend lines ".subckt $option(subckt) VINP VINN REFP REFN RLO RHI PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN OUTP OUTN VDDA VSSA"
+    lappend lines "*.PININFO VINP:I VINN:I" {*}$devices
     lappend lines "XC1 G1 P cap_cmim w=6.3e-6 l=6.3e-6 m=1" "XRSEG RHI RLO VSSA rppd w=20e-6 l=0.5e-6 m=1 b=0" ".ends"
     lappend lines ".subckt inverter A Y VDDA VSSA" \
         "XMN Y A VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
@@ -363,11 +404,11 @@ test input-6 {a window that starts after S1 and S2 close fails} -body {
 
 test input-7 {a slice netlist without S8 fails} -body {
     figures cells {drop XS8}
-} -returnCodes error -result {xslice1 has no device XS8}
+} -returnCodes error -result {adc_slice has no device between X and Y for S8 with its gate on PHI8B}
 
 test input-8 {a netlist without adc_slice fails} -body {
     figures cells {subckt other_cell}
-} -returnCodes error -result {no subcircuit adc_slice for xslice1}
+} -returnCodes error -result {no subcircuit adc_slice}
 
 test input-9 {a stressed device whose node is not saved fails} -body {
     figures run {drop xclock.boot}
@@ -396,5 +437,107 @@ test input-13 {an unreadable window line fails} -body {
 test input-14 {a cell of the clock generator that is not in the netlist fails} -body {
     figures cells {extra {"XDRV ckb PHI1X VDDA VSSA booster"}}
 } -returnCodes error -result {no subcircuit booster for xclock.xdrv}
+
+# EXTRACTED SLICE
+test extracted-1 {an extracted slice gives the figures of its schematic} -body {
+    set flat [figures cells {extracted 1}]
+    list [near $flat gap_open_close_ps 196.7] [near $flat gap_close_s8_ps 175] \
+        [near $flat gap_close_s7_ps 375] [near $flat order_margin_ps 196.7] \
+        [near $flat gate_stress_v 1.25 0.001] [near $flat memory_mv 0 0.001]
+} -result {ok ok ok ok ok ok}
+
+test extracted-2 {S7 wired to PHI2B is measured as wired in an extraction} -body {
+    set wired [figures cells {extracted 1 s7 PHI2B}]
+    list [near $wired gap_close_s7_ps -25] [near $wired order_margin_ps -25] $timing::notes
+} -result {ok ok {{S7 of adc_slice has its gate on PHI2B, not PHI7B}}}
+
+test extracted-3 {an extraction without S7 fails} -body {
+    figures cells {extracted 1 drop XS7}
+} -returnCodes error -result {adc_slice has no device between X and Y for S7 with its gate on PHI7B}
+
+# SWITCH LOOKUP
+# A fragment of an extracted slice: S1 in two fingers, S7 and S8 between the same nets,
+# M1 in two fingers, a PMOS and S9A beside X, and the dummy S5D.
+set fragment {
+    "X0 y PHI8B x VSSA sg13_lv_nmos ad=0.68p w=2u l=0.13u"
+    "X1 x PHI7B y VSSA sg13_lv_nmos w=1.04u l=0.3u"
+    "X2 p PHI2XP VINP VSSA sg13_lv_nmos w=1u l=0.13u"
+    "X3 VINP PHI2XP p VSSA sg13_lv_nmos w=1u l=0.13u"
+    "X4 VINN PHI2XN q VSSA sg13_lv_nmos w=2u l=0.13u"
+    "X5 p PHI1X REFP VSSA sg13_lv_nmos w=1u l=0.13u"
+    "X6 REFN PHI1X q VSSA sg13_lv_nmos w=1u l=0.13u"
+    "X7 g1 PHI1X x VSSA sg13_lv_nmos w=1u l=0.2u"
+    "X8 y PHI1X g2 VSSA sg13_lv_nmos w=1u l=0.2u"
+    "X9 x g1 cs VSSA sg13_lv_nmos w=2.5u l=0.4u"
+    "X10 cs g1 x VSSA sg13_lv_nmos w=2.5u l=0.4u"
+    "X11 x y VDDA VDDA sg13_lv_pmos w=2.75u l=0.2u"
+    "X12 g1 PHI1B g1 VSSA sg13_lv_nmos w=1u l=0.2u"
+    "X13 x PHI8B n9 VSSA sg13_lv_nmos w=2u l=0.13u"
+    "X14 x g2 cs VSSA sg13_lv_nmos w=2.5u l=0.4u"
+    "Cw0 x VSSA 3.1e-14"
+}
+
+proc fragment_cells {lines {header "* adc_slice, extracted by Magic"}} {
+    set path [file join $::scratch fragment[incr ::runs].spice]
+    set channel [open $path w]
+    puts $channel $header
+    puts $channel ".subckt adc_slice VINP VINN REFP REFN RLO RHI PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN OUTP OUTN VDDA VSSA"
+    puts $channel [join $lines \n]
+    puts $channel ".ends adc_slice"
+    close $channel
+    return $path
+}
+
+proc lookup {lines} {
+    set found [netlist::switches [netlist::read_cells [fragment_cells $lines]] adc_slice $timing::switches]
+    dict map {name entry} $found {list [lindex $entry 0] [lsort [lindex $entry 1]]}
+}
+
+test lookup-1 {switches of a fragment by channel and gate} -body {
+    lookup $fragment
+} -result {s1 {phi2xp {x2 x3}} s2 {phi2xn x4} s3 {phi1x x5} s4 {phi1x x6} s5 {phi1x x7} s6 {phi1x x8} s7 {phi7b x1} s8 {phi8b x0}}
+
+test lookup-2 {the same switches with the devices in another order and turned round} -body {
+    set turned [lmap line [lreverse $fragment] {
+        if {[regexp {^(X\d+) (\S+) (\S+) (\S+) (.*)$} $line -> name drain gate source rest]} {
+            set line "$name $source $gate $drain $rest"
+        }
+        set line
+    }]
+    lookup $turned
+} -result {s1 {phi2xp {x2 x3}} s2 {phi2xn x4} s3 {phi1x x5} s4 {phi1x x6} s5 {phi1x x7} s6 {phi1x x8} s7 {phi7b x1} s8 {phi8b x0}}
+
+test lookup-3 {a switch with its gate on another net is taken as wired} -body {
+    dict get [lookup [lreplace $fragment 1 1 "X1 x PHI2B y VSSA sg13_lv_nmos"]] s7
+} -result {phi2b x1}
+
+test lookup-4 {a missing switch fails} -body {
+    lookup [lreplace $fragment 5 5]
+} -returnCodes error -result {adc_slice has no NMOS between REFP and P for S3}
+
+test lookup-5 {a garbled switch fails} -body {
+    lookup [lreplace $fragment 1 1 "X1 x PHI7B VSSA sg13_lv_nmos w=1.04u l=0.3u"]
+} -returnCodes error -result {MOS device x1 of adc_slice does not have four nodes}
+
+test lookup-6 {two rewired devices on one channel fail} -body {
+    lookup [lreplace $fragment 0 1 "X0 y PHI1B x VSSA sg13_lv_nmos" "X1 x PHI2B y VSSA sg13_lv_nmos"]
+} -returnCodes error -result {adc_slice has 2 devices between X and Y for S7, none with its gate on PHI7B}
+
+test fingers-1 {every finger of M1, in either orientation, and nothing else} -body {
+    lsort [netlist::fingers [netlist::read_cells [fragment_cells $fragment]] adc_slice nmos X G1 CS]
+} -result {x10 x9}
+
+test fingers-2 {a device missing from the netlist fails} -body {
+    netlist::fingers [netlist::read_cells [fragment_cells $fragment]] adc_slice nmos X G1 VSSA
+} -returnCodes error -result {adc_slice has no NMOS between X and VSSA with its gate on G1}
+
+test origin-1 {the netlist says whether it was extracted} -body {
+    list [netlist::origin [fragment_cells $fragment] adc_slice] \
+        [netlist::origin [fragment_cells $fragment "* adc_slice"] ADC_SLICE]
+} -result {extracted schematic}
+
+test origin-2 {a netlist without the cell fails} -body {
+    netlist::origin [fragment_cells $fragment] clock_gen
+} -returnCodes error -match glob -result {no subcircuit clock_gen in *}
 
 cleanupTests
