@@ -184,7 +184,7 @@ xseg64 vrefp tap63 0 rppd w={segw} l={segl} m=1 b={segb}
 * cover the taps, the input lines, the gates G1 and G2 and the reset level of X and Y.
 * The sizes must follow cells/adc_slice.sch.
 .param w1=2u l1=0.13u ng1=1
-.param w3=1u l3=0.13u ng3=1
+.param w3=2u l3=0.13u ng3=1
 .param w5=1u l5=0.2u w7=1.04u l7=0.3u w8=2u l8=0.13u
 Vvgs vgs 0 0
 Vlevel1 level1 0 0.2

@@ -195,12 +195,14 @@ Wire loads of the drawn slice
    threshold at tt from 20 to 30 mV (comparator_timing, whole sign-off run on
    commit ceb3ad6). The offset and zeroing searches at the slow corners found no
    threshold, because the autozero loop no longer settles within the CLK low
-   time. A shorter X and Y, or more slice current at the slow corners, is the
-   next step; the layout and the bias are sized before these loads were known.
+   time. The slice was then redrawn with every device on X or Y in three
+   adjacent rows, X and Y on short Metal5 columns and M1 and M2 sharing their
+   drains. The extraction now gives 11.5 fF on X and Y, 11.4 and 10.8 fF on G1
+   and G2 and 9.7 and 9.5 fF on P and Q, for 1194 µm² against 1053 µm².
 
 Slice simulated from its extraction
-   signoff/flash_adc.toml now simulates adc_slice from its extracted netlist
-   (capacitance only). Extraction renumbers the devices and splits M1 to M5
+   signoff/flash_adc.toml was set to simulate adc_slice from its extracted
+   netlist (capacitance only), on the first drawing of the slice. Extraction renumbers the devices and splits M1 to M5
    into fingers, so the comparator_timing post finds each switch by the two
    nets of its channel and its gate net, and comparator_zeroing became a
    command bench that finds the fingers of M1 (X to CS, gate G1) and shifts
@@ -256,9 +258,10 @@ Slice simulated from its extraction
    In comparator_zeroing P - Q sits about 24 mV off the input after S1 and S2
    have closed, and both searches decide one way over the whole window. The
    extraction also shows couplings that the schematic loads do not have: 2.1 fF
-   from G2 to RHI and 1.5 fF from VINN to each of X and Y. Whether the line
-   loads of the benches now count the slice rails twice has still to be settled
-   before the booster is resized.
+   from G2 to RHI and 1.5 fF from VINN to each of X and Y. The 0.3 pF of line
+   load in the benches is the vertical line across the 32 rows of the array,
+   which reaches each slice's rails from outside, so the rails are not counted
+   twice.
 
    On the extraction the planted s7_on_phi2b fault leaves order_margin_ps
    positive (101 ps at tt, 118 ps at fast_cold, against 182 and 118 ps
@@ -266,3 +269,88 @@ Slice simulated from its extraction
    all the same, since slice 32 then never decides and the decision measure of
    comparator_timing finds nothing. The s8_on_phi1x fault can no longer be
    shown, because the clean zeroing_reduction row fails at tt as well.
+
+First PHI8B window too short at slow_cold
+   With the drawn wire loads the memory at slow_cold was 23.7 mV. The first
+   PHI8B window lasted about 0.25 ns there, and the PHI8B line peaked at 0.71 V
+   inside it, so S9A and S9B left the latched pair at 0.20 and 0.89 V. The gates
+   started autozero about 0.2 V apart and the loop, with a time constant of
+   about 0.5 ns, did not settle before the CLK rise. Two more inverters (E2, E3)
+   now end the window about 0.1 ns later, and PHI8B reaches 1.0 V in it. S3 and
+   S4 are 2 µm wide, because at a 0.8 V tap they have only about 0.25 V of
+   overdrive at slow_cold. With the loads of the redrawn slice in the schematic,
+   comparator_timing gives a memory of 2.9 mV at slow_cold, 2.2 mV at slow_hot
+   and 0.35 mV at tt, and comparator_zeroing a reduction of 17.0, 26.5, 13.4 and
+   13.8 at slow_cold, slow_hot, tt and fast_cold, where it found no threshold at
+   the slow corners before. The memory row is still missed at the slow corners.
+
+Input line pulled by the bootstraps while S1 and S2 sample
+   At slow_cold, in the cycle that sets the threshold of slice 63, VINP dips by
+   100 mV when the bootstraps connect (about 0.7 pF of S1 gate charge drawn from
+   the line) and is still 5.5 mV low, with VINN 10 mV high, when S1 and S2 start
+   to open. As PHI2X falls, a second dip of 20 to 40 mV arrives before S1 is off.
+   SW2 has its gate pulled only to VDDA, so it stays on while T2 is above
+   VDDA + |Vtp|. T2 then falls with PHI2X, CB2 pulls K2 down, and KS2, whose gate
+   is PHI2X, refills K2 from the input line. The error depends on the input
+   level, so it shows in both edge_threshold and track_spread. A fourth attempt
+   grounded K2 six inverter stages after the end of phase 2 instead of two. The
+   threshold did not move (-23.7 against -21.3 mV at slow_cold), because the
+   charge flows through CB2 and not through KG2, so that change was taken out.
+   A fix needs SW2 driven off with its gate at T2 before PHI2X falls, which
+   takes a gate drive above VDDA within the 1.65 V limit, or a bootstrap per
+   slice that draws its own small gate charge. Neither is built, and
+   edge_threshold and track_spread stay open.
+
+Regeneration too slow at the slow corners
+   At slow_cold, X - Y grows by only about 1.3 times every 100 ps once S7
+   opens, a time constant of about 0.35 ns. The PMOS pair M3 and M4 has about
+   0.6 V of gate drive at VDDA = 1.08 V, and each side carries 27 to 35 µA.
+   S7 opens about 0.68 ns after PHI2X rises, because S8, S1 and S2 wait for the
+   input line. These attempts were run with comparator_timing at slow_cold:
+
+   - X and Y shortened in the layout (31 to 11.5 fF): 1.83 to 1.71 ns with
+     10 fF loads in the schematic.
+   - S7 opened sooner after S8 (C7 from 8 x 8 to 5 x 5 µm, gap 275 to 153 ps):
+     1.80 ns together with the previous change and the longer PHI8B window.
+   - M3 and M4 at 8 µm: the operating point failed at slow_cold and the change
+     was dropped.
+   - S7 at 1.8 µm, for a lower loop gain and a faster autozero: the 3 mV decision
+     no longer completed inside the comparison phase.
+
+   The 1.4 ns row needs more current in the latch at the slow corners. The
+   slice current already spans 54 to 197 µA over the corners against the window
+   of 50 to 200 µA, so the bias would first have to spread less. decision_time
+   stays open at both slow corners.
+
+Full-converter ramp still over its CPU budget
+   A ramp took 42 to 47 minutes of one core in the whole run on commit ceb3ad6,
+   against the 20 CPU minutes of the budget. Trapezoidal integration, KLU
+   and reltol = 1e-3 are in use. On the first 17 periods at tt, a looser
+   abstol = 1e-10 and vntol = 1e-5 kept every thermometer level within 5 µV and
+   every output bit, but saved only 2.7 % of CPU time, so it was not kept.
+   abstol = 1e-9, vntol = 1e-4 and chgtol = 1e-13 flipped one thermometer level,
+   so it was dropped. The whole `make test` therefore needs about 420 CPU minutes
+   and cannot finish in 120 minutes on two cores.
+
+Boosted lines short on the redrawn slice
+   The redrawn slice, with X and Y at 11.5 fF, has two PHI1X rails and two PHI2B
+   rails joined on both sides of the axis, and its extraction puts 28 fF of
+   PHI1X and 28 fF of PHI2B wiring on each slice, against 12 fF before. Over 63
+   slices PHI1X then carries about 2.6 pF instead of 0.95 pF. On the extracted
+   slice at slow_cold, with CB1 at 62 x 62 µm, PHI1X took more than 1 ns to rise
+   and reached only 1.34 V by the end of autozero. With the whole booster scaled
+   about 2.5 times (CB1 at 66 x 66 µm, SW1 at 300 µm), the comparator_timing post
+   found S2 of slice 1 not closing in cycle 3, because the bootstraps lose level
+   on their longer lines in the same way. At tt, with CB1 at 62 x 62 µm, the
+   extracted slice gave a decision of 0.97 ns and a memory of 0.24 mV, but an
+   edge threshold of -68 mV and a track spread of 1352 ps. comparator_zeroing on
+   the extraction found no threshold inside ±10 mV at tt and at slow_cold with
+   each of the three booster sizes, so 10 mV or more of offset arises after
+   autozero on the drawn slice. Its source is not found yet. The extraction has
+   asymmetric couplings such as G2 to RHI (1.3 fF against 0.01 fF from G1) and
+   P to VINP (1.35 fF against 0.85 fF from Q to VINN). signoff/flash_adc.toml
+   therefore simulates the schematic again, with the internal wire loads of the
+   redrawn slice, until the rails and the boosted lines are resized. The
+   lookups by connectivity in the comparator_timing post and the comparator_zeroing
+   command bench stay, so the layout key can return without changes to the
+   benches.
