@@ -49,9 +49,11 @@ Xwire8 vinp 0 cparasitic C=300f
 Xwire9 vinn 0 cparasitic C=300f
 
 * OPERATING POINT
-* The latch and the phase lines get hints of their autozero state, without which the operating
-* point of some mismatch samples fails at slow_cold.
+* The latch, the phase lines and the clock generator get hints of their autozero state, without
+* which the operating point of 4 of 40 mismatch samples failed at slow_cold.
 .nodeset v(q)=0 v(qb)={vdd} v(phi1b)=0 v(phi2b)={vdd} v(phi2xp)=0 v(phi2xn)=0 v(phi7b)={vdd} v(phi8b)=0
++ v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.a2b)={vdd} v(xclock.a2bs)={vdd} v(xclock.a8_s)={vdd} v(xclock.b2)={vdd}
++ v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.e2)=0 v(xclock.e3)={vdd} v(xclock.f1)={vdd}
 
 * SEARCH
 * A threshold shift of 5 mV on M1 (delvto of the PSP instance) stands for a gate-referred pair

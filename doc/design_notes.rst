@@ -296,6 +296,11 @@ Input line pulled by the bootstraps while S1 and S2 sample
    grounded K2 six inverter stages after the end of phase 2 instead of two. The
    threshold did not move (-23.7 against -21.3 mV at slow_cold), because the
    charge flows through CB2 and not through KG2, so that change was taken out.
+   A fifth attempt added a PMOS from T2 to the gate of SW2, gated by PHI2X, to
+   open SW2 once PHI2X starts to fall, and a sixth combined it with the later K2
+   ground. The thresholds stayed at -20.5 and -21.0 mV at slow_cold and
+   -33.9 and +34.0 mV at tt, because PHI2X and T2 fall together while SW2 is
+   on, so that PMOS never gets its gate drive. Both were taken out.
    A fix needs SW2 driven off with its gate at T2 before PHI2X falls, which
    takes a gate drive above VDDA within the 1.65 V limit, or a bootstrap per
    slice that draws its own small gate charge. Neither is built, and
@@ -354,3 +359,11 @@ Boosted lines short on the redrawn slice
    lookups by connectivity in the comparator_timing post and the comparator_zeroing
    command bench stay, so the layout key can return without changes to the
    benches.
+
+Operating point of mismatch samples
+   With the longer PHI8B window, 4 of the 40 mismatch samples of
+   comparator_offset at slow_cold lost their operating point ("timestep too
+   small"), so the offset_sigma row had no figure there. The offset and zeroing
+   decks now give the clock generator's inner nodes the same hints as
+   comparator_timing, and sample 7, one of the four, then converges (offset
+   -6.4 mV).
