@@ -32,10 +32,6 @@ set rows {
         M5  1 VSSA VBN    CS    0
         S1  1 VINP PHI2XP P    -1
         S2  1 VINN PHI2XN Q     1
-        S1D 1 P    PHI2B  P    -1
-        S2D 1 Q    PHI2B  Q     1
-        S3  1 REFP PHI1X  P    -1
-        S4  1 REFN PHI1X  Q     1
     }
     core {
         S7   1 X    PHI7B Y     0
@@ -60,6 +56,10 @@ set rows {
         N4N 1 VSSA YB     OUTP  1
         S5D 1 G1   PHI1B  G1   -1
         S6D 1 G2   PHI1B  G2    1
+        S3  1 REFP PHI1X  P    -1
+        S4  1 REFN PHI1X  Q     1
+        S1D 1 P    PHI2B  P    -1
+        S2D 1 Q    PHI2B  Q     1
     }
     load {
         M4   2 Y    X    VDDA -1
@@ -80,15 +80,19 @@ set rows {
 # ends the first group and starts the second has one track, the one between the
 # groups. A pair such as P/Q shares one track, P left of the axis and Q right of
 # it. A third net written between them takes the middle of the track, and a rail
-# placed there is drawn only as far as it reaches. A dot is an empty track. X and Y
-# take the tracks nearest their devices, to keep their stubs short, with an
-# empty track between them and every other track of the channel.
+# placed there is drawn only as far as it reaches. A pair of rails, such as
+# VINP/VINN, runs from each edge to its own switch. A dot is an empty track.
+# Every clock rail is on the inner row's gate channel, with an empty track on at
+# least one side, to keep the boosted PHI1X and PHI2B lines lightly loaded. The
+# tracks of a pair that spans both halves (X and Y, G1 and G2) have matching
+# neighbours above and below, and CS sits above both behind a VSSA track, so that
+# neither side couples more to the tail or the supplies.
 set channels {
-    {{} {VINP REFP/REFN P/Q VSSA VINN CS}}
-    {{PHI2XP PHI2XN PHI2B PHI1X VBN} {VSSA CS . X . Y}}
-    {{PHI7B VSSA G2 . G1 VSSA} {VSSA OUTN/OUTP XB/YB N9 G1/G2 . X/Y}}
-    {{X/Y . PHI1B PHI1X PHI2B PHI8B XB/YB} {. VDDA OUTN/OUTP XB/YB . Y . X}}
-    {{X . Y . VDDA XB/YB} {}}
+    {{} {VINP/VINN P/Q VSSA CS}}
+    {{PHI2XP/PHI2XN VBN} {. X . Y . VSSA CS}}
+    {{PHI7B VSSA G1 . G2 VSSA} {VSSA P/Q REFP/REFN OUTN/OUTP XB/YB N9 G1/G2 . X/Y}}
+    {{X/Y . PHI1B PHI1X . PHI2B PHI8B XB/YB} {. VDDA OUTN/OUTP XB/YB . Y . X}}
+    {{Y . X . VDDA XB/YB} {}}
 }
 set rails {VINP VINN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN VDDA VSSA}
 
@@ -98,16 +102,12 @@ set columns {
     CS 0 X -1.5 Y 1.5 XB -5.7 YB 5.7 OUTN -7.25 OUTP 7.25 P -9.0 Q 9.0 G1 -10.25 G2 10.25
 }
 
-# PHI1X and PHI2B drive both the switch and the inner row. Their two rails are
-# joined on Metal5, on both sides of the axis, because every join crosses the G1 or
-# G2 tracks and a join on one side only couples the clock into one gate.
-set joins {PHI1X -8.3 PHI1X 8.3 PHI2B -8.9 PHI2B 8.9}
 set capoffset 5.7
 
 set pitch 0.55
 
 # Space between diffusions of each row
-set gap {switch 0.55 core 0.6 inner 0.6 load 0.6}
+set gap {switch 0.55 core 0.6 inner 0.55 load 0.6}
 
 # DRAWING PRIMITIVES
 proc snap {v} {
@@ -241,6 +241,7 @@ set xstring [expr {$axis + $bodyx - 0.4}]
 set lastrow [expr {$yres + $bodyy + 1.17}]
 set tracks {}
 set across {}             ;# rail tracks drawn over the full width
+set halves {}             ;# rail halves drawn from their side's edge
 set rowbottom {}
 set rownames [dict keys $rows]
 for {set c 0} {$c < [llength $channels]} {incr c} {
@@ -261,7 +262,9 @@ for {set c 0} {$c < [llength $channels]} {incr c} {
                     set track($c,$group,$half) $y
                 }
                 lappend tracks [list $c $group $half $y $side]
-                if {[llength $pair] == 1 && $half in $rails} {lappend across $c,$group,$half}
+                if {$half in $rails} {
+                    if {$side == 0} {lappend across $c,$group,$half} else {lappend halves $c,$group,$half}
+                }
             }
             set y [expr {$y + $pitch}]
         }
@@ -345,8 +348,9 @@ foreach x0 [list 0.3 [expr {$width - 0.9}]] {
 rect m1 0.32 [expr {$yres - 0.4}] [expr {$axis - $bodyx - 0.5}] [expr {$yres + 0.4}]
 
 # RLO and RHI
-# The string runs up the right edge, away from the G2 column. A VSSA line on the
-# left edge gives G1 the same neighbour.
+# The string runs up the right edge. A second RHI line on the left edge, strapped
+# over the top contacts of the segment, gives G1 the same neighbour as G2, so a
+# kick on the string reaches both gates alike.
 set xedge [expr {$width - 0.6}]
 set ylow [expr {$yres - $bodyy - 0.24}]
 set yhigh [expr {$yres + $bodyy + 0.24}]
@@ -356,13 +360,11 @@ rect m4 [expr {$xedge - 0.15}] 0 [expr {$xedge + 0.15}] [expr {$ylow + 0.15}]
 stack $xstring $yhigh 2 4
 rect m4 [expr {$xstring - 0.15}] [expr {$yhigh - 0.15}] [expr {$xedge + 0.15}] [expr {$yhigh + 0.15}]
 rect m4 [expr {$xedge - 0.15}] [expr {$yhigh - 0.15}] [expr {$xedge + 0.15}] $height
+rect m3 0.45 [expr {$yhigh - 0.15}] [expr {$xstring + 0.15}] [expr {$yhigh + 0.15}]
+cut via3 0.6 $yhigh
+rect m4 0.45 [expr {$yhigh - 0.15}] 0.75 $height
 label_port RLO m4 $xedge 0.1
 label_port RHI m4 $xedge [expr {$height - 0.1}]
-rect m4 0.45 [expr {$yhigh - 0.15}] 0.75 $height
-foreach record $tracks {
-    lassign $record c group net y
-    if {$net eq "VSSA" && "$c,$group,$net" in $across} {cut via3 0.6 $y}
-}
 
 # Height spanned by every column that ends on tracks only
 set colspan {}
@@ -382,6 +384,7 @@ foreach {net dx} $columns {
 # plates (P, Q) on Metal5, top plates (G1, G2) on TopMetal1, strapped out to a
 # Metal5 island beside each plate.
 set capend {}
+set captop {}
 foreach name {C1 C2} side {-1 1} top {G1 G2} bottom {P Q} {
     lassign [dict get $size $name] cw cl
     set ycap [expr {$yhigh + 0.75 + $cl / 2.0}]
@@ -394,6 +397,7 @@ foreach name {C1 C2} side {-1 1} top {G1 G2} bottom {P Q} {
     set yb [expr {$ycap - $half - 0.3}]
     cut via4 $xb $yb
     dict set capend $bottom $yb
+    dict set captop $bottom [expr {$ycap + $half}]
     set xi [expr {$axis + [dict get $columns $top]}]
     rect m5 [expr {$xi - 0.5}] [expr {$ycap - 0.5}] [expr {$xi + 0.5}] [expr {$ycap + 0.5}]
     cut via5 $xi $ycap 0.31
@@ -425,47 +429,57 @@ foreach name {C1 C2} side {-1 1} top {G1 G2} bottom {P Q} {
 }
 
 # COLUMNS
+# P and Q go on up to S3 and S1D (S4 and S2D) from the bottom plate on Metal5,
+# which keeps them off the G1 and G2 columns and farther from the rails.
 foreach {net dx} $columns {
     set x [expr {$axis + $dx}]
-    set ys {}
+    set split [expr {$net in {P Q} ? [dict get $captop $net] : 1e9}]
+    set low {}
+    set high {}
     foreach record $tracks {
         lassign $record c group n y
         if {$n eq $net} {
-            if {$net in {X Y}} {stack $x $y 3 5} else {cut via3 $x $y}
+            if {$net in {X Y} || $y > $split} {
+                stack $x $y 3 5
+                lappend high $y
+            } else {
+                cut via3 $x $y
+                lappend low $y
+            }
             land $c $group $net $x
-            lappend ys $y
         }
     }
-    if {[dict exists $capend $net]} {lappend ys [dict get $capend $net]}
-    set ys [lsort -real $ys]
-    set layer [expr {$net in {X Y} ? "m5" : "m4"}]
-    rect $layer [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.2}]
-}
-
-# Clock joins
-foreach {net dx} $joins {
-    set x [expr {$axis + $dx}]
-    set ys {}
-    foreach record $tracks {
-        lassign $record c group n y
-        if {$n eq $net} {
-            stack $x $y 3 5
-            lappend ys $y
-        }
+    if {[dict exists $capend $net]} {lappend low [dict get $capend $net]}
+    if {$net in {P Q}} {lappend high [dict get $capend $net]}
+    foreach ys [list $low $high] layer {m4 m5} {
+        if {[llength $ys] == 0} continue
+        set ys [lsort -real $ys]
+        rect $layer [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.2}]
     }
-    set ys [lsort -real $ys]
-    rect m5 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.2}]
 }
 
 # TRACKS
-# Rails are 0.3 um wide, signals the minimum 0.2 um and at least 0.8 um long (M3.d).
+# Supply rails are 0.3 um wide. Clock rails and signals take the minimum 0.2 um, to
+# keep the load of the clock lines down, and are at least 0.8 um long (M3.d).
+# Each track of X, G1 or XB spans the mirror image of its twin's as well, so the two
+# nets of every pair see the same neighbours.
+set twins {X Y Y X G1 G2 G2 G1 XB YB YB XB OUTN OUTP OUTP OUTN}
 foreach record $tracks {
     lassign $record c group net y side
     set key $c,$group,$net
-    set halfwidth [expr {$net in $rails ? 0.15 : 0.1}]
+    set halfwidth [expr {$net in {VDDA VSSA} ? 0.15 : 0.1}]
     if {$key in $across} {
         set x1 0
         set x2 $width
+    } elseif {$key in $halves} {
+        set xs [lsort -real $reach($key)]
+        if {$side < 0} {
+            set x1 0
+            set x2 [expr {[lindex $xs end] + 0.145}]
+        } else {
+            set x1 [expr {[lindex $xs 0] - 0.145}]
+            set x2 $width
+        }
     } elseif {$side != 0} {
         # half of a pair: it stops just past its innermost via, clear of its mirror
         set xs [lsort -real $reach($key)]
@@ -481,7 +495,11 @@ foreach record $tracks {
         }
     } else {
         if {![info exists reach($key)]} continue
-        set xs [lsort -real $reach($key)]
+        set xs $reach($key)
+        if {[dict exists $twins $net] && [info exists reach($c,$group,[dict get $twins $net])]} {
+            foreach x $reach($c,$group,[dict get $twins $net]) {lappend xs [expr {2 * $axis - $x}]}
+        }
+        set xs [lsort -real $xs]
         set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
         set half [expr {max(([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.2, 0.4)}]
         set x1 [expr {$middle - $half}]
@@ -506,7 +524,9 @@ foreach key [lsort [array names track]] {
     lassign [split $key ,] c group net
     if {$net in {VINP VINN REFP REFN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN OUTP OUTN VDDA VSSA}
         && $net ni $labelled} {
-        if {$net in $rails} {
+        if {$key in $halves} {
+            set x [expr {$net in {VINP PHI2XP} ? 0.3 : $width - 0.3}]
+        } elseif {$net in $rails} {
             if {$key ni $across} continue
             set x 0.3
         } else {
