@@ -31,20 +31,21 @@ Xbias vbn vrefp 0 bias_gen
 *   7, 8          VINP ramps at 0.1 V/ns, with VINN mirrored about vcm
 * The ramps start 0.3 ns before the CLK rise. VINP crosses 0.4 V and VINN 0.8 V in cycle 7,
 * and both cross 0.6 V in cycle 8, 0.6 ns after the CLK rise, near the end of the second
-* PHI8B window, when S1 and S2 open and the post reads the plates.
-.param c1=-0.416 c2=0.3875 c3=-0.3875 c4=0.416 c5=-0.416 c6=0.003 slope=0.1e9 tcross=0.6n tramp=-0.3n
+* PHI8B window, when S1 and S2 open and the post reads the plates. The ramps go on until
+* 0.8 ns after the crossing, because PHI8B falls up to 0.5 ns after it at slow_cold.
+.param c1=-0.416 c2=0.3875 c3=-0.3875 c4=0.416 c5=-0.416 c6=0.003 slope=0.1e9 tcross=0.6n tramp=-0.3n tend=0.8n
 .param tc2={tclk+0.5*tper+0.4n} tc3={tc2+tper} tc4={tc3+tper} tc5={tc4+tper} tc6={tc5+tper}
 .param tc7={tc6+tper} tc8={tc7+tper} t7={tclk+6*tper} t8={t7+tper}
 .param r7={0.4-slope*(tcross-tramp)} r8={0.6-slope*(tcross-tramp)}
-.param e7={0.4+slope*0.4n} e8={0.6+slope*0.4n}
+.param e7={0.4+slope*tend} e8={0.6+slope*tend}
 Vinp inpwl 0 PWL(0 {vcm+c1/2} {tc2} {vcm+c1/2} {tc2+60p} {vcm+c2/2} {tc3} {vcm+c2/2} {tc3+60p} {vcm+c3/2}
 + {tc4} {vcm+c3/2} {tc4+60p} {vcm+c4/2} {tc5} {vcm+c4/2} {tc5+60p} {vcm+c5/2} {tc6} {vcm+c5/2} {tc6+60p} {vcm+c6/2}
-+ {tc7} {vcm+c6/2} {tc7+60p} {r7} {t7+tramp} {r7} {t7+tcross+0.4n} {e7}
-+ {tc8} {e7} {tc8+60p} {r8} {t8+tramp} {r8} {t8+tcross+0.4n} {e8})
++ {tc7} {vcm+c6/2} {tc7+60p} {r7} {t7+tramp} {r7} {t7+tcross+tend} {e7}
++ {tc8} {e7} {tc8+60p} {r8} {t8+tramp} {r8} {t8+tcross+tend} {e8})
 Vinn innpwl 0 PWL(0 {vcm-c1/2} {tc2} {vcm-c1/2} {tc2+60p} {vcm-c2/2} {tc3} {vcm-c2/2} {tc3+60p} {vcm-c3/2}
 + {tc4} {vcm-c3/2} {tc4+60p} {vcm-c4/2} {tc5} {vcm-c4/2} {tc5+60p} {vcm-c5/2} {tc6} {vcm-c5/2} {tc6+60p} {vcm-c6/2}
-+ {tc7} {vcm-c6/2} {tc7+60p} {2*vcm-r7} {t7+tramp} {2*vcm-r7} {t7+tcross+0.4n} {2*vcm-e7}
-+ {tc8} {2*vcm-e7} {tc8+60p} {2*vcm-r8} {t8+tramp} {2*vcm-r8} {t8+tcross+0.4n} {2*vcm-e8})
++ {tc7} {vcm-c6/2} {tc7+60p} {2*vcm-r7} {t7+tramp} {2*vcm-r7} {t7+tcross+tend} {2*vcm-e7}
++ {tc8} {2*vcm-e7} {tc8+60p} {2*vcm-r8} {t8+tramp} {2*vcm-r8} {t8+tcross+tend} {2*vcm-e8})
 
 * The threshold search moves the input of cycle 2 (slice 63) and of cycle 3 (slice 1)
 * with these pulses, which are zero in the main run.
@@ -224,7 +225,7 @@ Xs8_3 level3 vgs nref w={w8} l={l8} ng=1
 Xs8_4 level4 vgs nref w={w8} l={l8} ng=1
 Xs8_5 level5 vgs nref w={w8} l={l8} ng=1
 
-.csparam vdd={vdd} tper={tper} tclk={tclk} tcross={tcross} tc2={tc2} tc3={tc3}
+.csparam vdd={vdd} tper={tper} tclk={tclk} tcross={tcross} tend={tend} tc2={tc2} tc3={tc3}
 .csparam i1={100n*w1/l1} i3={100n*w3/l3} i5={100n*w5/l5} i7={100n*w7/l7} i8={100n*w8/l8}
 
 .control
@@ -299,7 +300,7 @@ save clk phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vinp vinn inps inns vbn vdd
 + xclock.h1_s xclock.h2n xclock.h2p xclock.k1 xclock.k2n xclock.k2p xclock.kb xclock.kb_s xclock.kg xclock.kg_s xclock.m1 xclock.m2b xclock.m2n
 + xclock.m2p xclock.n1 xclock.n2 xclock.r8 xclock.t1 xclock.t2n xclock.t2p xclock.w1 xclock.w2n xclock.w2p xclock.x8 xclock.x8_p xclock.x8_s
 + xclock.y7 xclock.y7_s xclock.z7 xclock.cd1 xclock.cd2
-let tstop = tclk + 7*tper + tcross + 0.4n
+let tstop = tclk + 7*tper + tcross + tend
 tran 20p $&tstop
 let start2 = tclk + tper
 let start6 = tclk + 5*tper

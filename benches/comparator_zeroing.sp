@@ -50,7 +50,9 @@ Xwire9 vinn 0 cparasitic C=300f
 
 * OPERATING POINT
 * The latch, the phase lines and the clock generator get hints of their autozero state, without
-* which the operating point of 4 of 40 mismatch samples failed at slow_cold.
+* which the operating point of 4 of 40 mismatch samples failed at slow_cold. Some samples
+* still failed with them, and a 1 Tohm shunt on every node lets gmin stepping finish there.
+.option rshunt=1e12
 .nodeset v(q)=0 v(qb)={vdd} v(phi1b)=0 v(phi2b)={vdd} v(phi2xp)=0 v(phi2xn)=0 v(phi7b)={vdd} v(phi8b)=0
 + v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.a2b)={vdd} v(xclock.a2bs)={vdd} v(xclock.a8_s)={vdd} v(xclock.b2)={vdd}
 + v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.e2)=0 v(xclock.e3)={vdd} v(xclock.f1)={vdd}

@@ -202,51 +202,3 @@ C {sg13g2_pr/rppd.sym} 1920 780 0 0 {name=RSEG w=20e-6 l=0.5e-6 model=rppd body=
 C {lab_pin.sym} 1920 750 0 0 {name=l117 sig_type=std_logic lab=RHI}
 C {lab_pin.sym} 1920 810 0 0 {name=l118 sig_type=std_logic lab=RLO}
 T {string segment 10 ohm, wide for matching} 1860 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 2240 780 0 0 {name=CWX model=cparasitic C=11.5f spiceprefix=X}
-C {lab_pin.sym} 2240 750 0 0 {name=l119 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2240 810 0 0 {name=l120 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 2180 840 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CWY model=cparasitic C=11.5f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l121 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 0 1070 0 0 {name=l122 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} -60 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1040 0 0 {name=CWG1 model=cparasitic C=11.4f spiceprefix=X}
-C {lab_pin.sym} 320 1010 0 0 {name=l123 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 320 1070 0 0 {name=l124 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 260 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1040 0 0 {name=CWG2 model=cparasitic C=10.8f spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 0 {name=l125 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 640 1070 0 0 {name=l126 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 580 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1040 0 0 {name=CWP model=cparasitic C=9.7f spiceprefix=X}
-C {lab_pin.sym} 960 1010 0 0 {name=l127 sig_type=std_logic lab=P}
-C {lab_pin.sym} 960 1070 0 0 {name=l128 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 900 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1040 0 0 {name=CWQ model=cparasitic C=9.5f spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 0 {name=l129 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1280 1070 0 0 {name=l130 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 1220 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1040 0 0 {name=CWCS model=cparasitic C=11.5f spiceprefix=X}
-C {lab_pin.sym} 1600 1010 0 0 {name=l131 sig_type=std_logic lab=CS}
-C {lab_pin.sym} 1600 1070 0 0 {name=l132 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 1540 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 1040 0 0 {name=CWXB model=cparasitic C=6.7f spiceprefix=X}
-C {lab_pin.sym} 1920 1010 0 0 {name=l133 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1920 1070 0 0 {name=l134 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 1860 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 2240 1040 0 0 {name=CWYB model=cparasitic C=6.7f spiceprefix=X}
-C {lab_pin.sym} 2240 1010 0 0 {name=l135 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 2240 1070 0 0 {name=l136 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 2180 1100 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CWN9 model=cparasitic C=5.1f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l137 sig_type=std_logic lab=N9}
-C {lab_pin.sym} 0 1330 0 0 {name=l138 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} -60 1360 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1300 0 0 {name=CWOP model=cparasitic C=3.7f spiceprefix=X}
-C {lab_pin.sym} 320 1270 0 0 {name=l139 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 320 1330 0 0 {name=l140 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 260 1360 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1300 0 0 {name=CWON model=cparasitic C=3.7f spiceprefix=X}
-C {lab_pin.sym} 640 1270 0 0 {name=l141 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 640 1330 0 0 {name=l142 sig_type=std_logic lab=VSSA}
-T {wire load from the drawn slice} 580 1360 0 0 0.16 0.16 {}
