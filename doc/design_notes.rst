@@ -338,27 +338,31 @@ Full-converter ramp still over its CPU budget
    and cannot finish in 120 minutes on two cores.
 
 Boosted lines short on the redrawn slice
-   The redrawn slice, with X and Y at 11.5 fF, has two PHI1X rails and two PHI2B
-   rails joined on both sides of the axis, and its extraction puts 28 fF of
+   The first redraw, with X and Y at 11.5 fF, had two PHI1X rails and two PHI2B
+   rails joined on both sides of the axis, and its extraction put 28 fF of
    PHI1X and 28 fF of PHI2B wiring on each slice, against 12 fF before. Over 63
-   slices PHI1X then carries about 2.6 pF instead of 0.95 pF. On the extracted
+   slices PHI1X then carried about 2.6 pF instead of 0.95 pF. On the extracted
    slice at slow_cold, with CB1 at 62 x 62 µm, PHI1X took more than 1 ns to rise
    and reached only 1.34 V by the end of autozero. With the whole booster scaled
-   about 2.5 times (CB1 at 66 x 66 µm, SW1 at 300 µm), the comparator_timing post
-   found S2 of slice 1 not closing in cycle 3, because the bootstraps lose level
-   on their longer lines in the same way. At tt, with CB1 at 62 x 62 µm, the
-   extracted slice gave a decision of 0.97 ns and a memory of 0.24 mV, but an
-   edge threshold of -68 mV and a track spread of 1352 ps. comparator_zeroing on
-   the extraction found no threshold inside ±10 mV at tt and at slow_cold with
-   each of the three booster sizes, so 10 mV or more of offset arises after
-   autozero on the drawn slice. Its source is not found yet. The extraction has
-   asymmetric couplings such as G2 to RHI (1.3 fF against 0.01 fF from G1) and
-   P to VINP (1.35 fF against 0.85 fF from Q to VINN). signoff/flash_adc.toml
-   therefore simulates the schematic again, with the internal wire loads of the
-   redrawn slice, until the rails and the boosted lines are resized. The
-   lookups by connectivity in the comparator_timing post and the comparator_zeroing
-   command bench stay, so the layout key can return without changes to the
-   benches.
+   about 2.5 times, the comparator_timing post found S2 of slice 1 not closing
+   in cycle 3. comparator_zeroing found no threshold inside ±10 mV at tt and at
+   slow_cold with every booster size. A probe of that deck at tt with no input
+   showed P - Q at +25 mV when S1 and S2 opened, because PHI2XN carried 10 fF of
+   wiring a slice against 6.4 fF on PHI2XP, so its bootstrap drew more charge
+   from VINN, which had not recovered. Other pairs were off too (G2 to RHI
+   1.3 fF against 0.01 fF from G1, P to VINP 1.35 fF against 0.85 fF from Q to
+   VINN).
+
+   The slice was redrawn again. S3, S4, S1D and S2D moved into the inner row, so
+   PHI1X and PHI2B need one rail each (7.6 and 7.8 fF a slice). VINP and PHI2XP
+   come from the left edge and VINN and PHI2XN from the right, each half
+   routed as the mirror of the other, and every listed pair now matches within
+   10 % or 0.1 fF. X and Y are 12.9 and 12.7 fF, P and Q 12.4 fF, and the slice
+   is 27.0 x 49.2 µm (1328 µm²). CB1 is now 50 x 50 µm (3.75 pF) with SW1, K2,
+   PRE1 and the PHI1X pull-down scaled by 1.5, for about 1.45 VDDA on the 1.4 pF
+   of line that the rails and the S3 to S6 gates make. On the extracted slice
+   comparator_zeroing then gives a reduction of 12.1 at tt and 8.0 at slow_cold,
+   and signoff/flash_adc.toml simulates the extraction again.
 
 Operating point of mismatch samples
    With the longer PHI8B window, 4 of the 40 mismatch samples of
