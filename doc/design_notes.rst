@@ -40,7 +40,7 @@ Reset measurement latched
    the gates follow the drains only through S5 and S6. comparator_reset now
    takes it from the hold-state time constants of X-Y with a small test current.
 
-Autozero memory at the slow corners (open)
+Autozero memory at the slow corners
    At slow_cold, autozero does not clear the previous decision. After a 50 mV
    sample P-Q still holds 5 mV and G1-G2 2.4 mV when autozero ends, because the
    regeneration swings the gates by up to 240 mV and the gate loop settles with
@@ -48,7 +48,10 @@ Autozero memory at the slow corners (open)
    17 mV of hysteresis, and the 40-seed sigma is 13.6 mV at slow_cold and 6.4 mV
    at slow_hot, against the 2 mV row. Larger S3 and S5 cut the memory about five
    times but loaded the line and slowed the decision further. The way out is the
-   plan's fallback of NMOS switches on a boosted phase, which is not built yet.
+   plan's fallback of NMOS switches on a boosted phase. With those switches, the
+   S9A and S9B pull-down and the longer first PHI8B window below, the 40-seed
+   sigma on the extracted slice is 1.50 mV at slow_cold and 1.16 mV at
+   slow_hot (comparator_offset, signoff sim).
 
 Clock generator
 ---------------
@@ -371,3 +374,11 @@ Operating point of mismatch samples
    decks now give the clock generator's inner nodes the same hints as
    comparator_timing, and sample 7, one of the four, then converges (offset
    -6.4 mV).
+
+Planted S7 fault no longer caught
+   The planted fault s7_on_phi2b puts S7 on PHI2B, so that it opens on the edge
+   on which S1 and S2 close. On the extracted slice with the present clock
+   generator, PHI2B falls after PHI2X has risen, and S7 still opens after S1 and
+   S2 close: switch_order stays met under the fault (109.8 ps at tt, 0.7 ps at
+   slow_cold, 73.3 ps at slow_hot, 106.8 ps at fast_cold). The row measures the
+   order that the specification names, so the fault stays in as a listed miss.

@@ -122,9 +122,9 @@ Findings of the second review
 Findings of the review of the first whole run and of the revised plan
 ---------------------------------------------------------------------
 
-Results in the last column are from the whole sign-off run on commit ceb3ad6,
-with the slice's schematic carrying the wire loads of its extracted layout,
-unless they name another run.
+Results in the last column are from single-corner runs of `signoff sim` on the
+slice's extracted netlist, on the design as committed, unless they name another
+run. Ramp figures come from the whole sign-off run named in README.md.
 
 .. list-table::
    :header-rows: 1
@@ -143,21 +143,21 @@ unless they name another run.
        start of autozero, together with S9A and S9B, which pull X and Y to
        VSSA. The second holds X-Y while the line settles. S8 is open for the
        rest of autozero.
-     - comparator_zeroing, a 5 mV shift on M1: reduction 14.9 (tt) and 15.1
-       (fast_cold); no threshold inside ±10 mV at the slow corners, where the
-       memory of the previous decision dominates (open). Before the drawn wire
-       loads were added it was 12.0 to 37.9 at all four corners (signoff sim).
-       The planted fault s8_on_phi1x gives 0.97 at tt.
+     - comparator_zeroing, a 5 mV shift on M1: reduction 12.1 (tt), 8.0
+       (slow_cold), 14.0 (slow_hot), 13.5 (fast_cold); row at 5 met. The
+       planted fault s8_on_phi1x gave 0.97 at tt on the schematic.
    * - R10
      - Mid-rail transmission gates at slow_cold left 7.4 mV of memory, a 208 ps
        track-delay spread and a 1.63 ns decision.
      - serious
      - S1 to S6 are NMOS. S3 to S6 are on PHI1X, boosted to about 1.45 VDDA, and
        S1, S2 on lines bootstrapped from VINP and VINN.
-     - comparator_timing: memory 1.72 mV (tt), 23.7 mV (slow_cold), 21.9 mV
-       (slow_hot), 0.07 mV (fast_cold), row at 1.25 mV open; decision 1.46 ns
-       (tt), 1.83 ns (slow_cold), 1.73 ns (slow_hot), open; track spread open,
-       see R17.
+     - comparator_timing: memory 0.44 mV (tt), 2.29 mV (slow_cold), 1.39 mV
+       (slow_hot), 0.12 mV (fast_cold), row at 1.25 mV open at the slow
+       corners; decision 1.14 ns (tt), 1.70 ns (slow_cold), 1.60 ns
+       (slow_hot), 0.80 ns (fast_cold), open at the slow corners; track spread
+       open, see R17. comparator_offset: residual offset sigma 1.50 mV
+       (slow_cold) and 1.16 mV (slow_hot) over 40 seeds, row at 2 mV met.
    * - R11
      - The full-converter ramp cost 68 to 77 CPU minutes.
      - serious
@@ -181,17 +181,18 @@ unless they name another run.
      - The dummies are on the plain PHI1B line. PHI1X is about 1.40 VDDA at
        fast_cold, and the booster's devices have their wells on the boosted
        node.
-     - comparator_timing gate_stress_v: 1.366 V (tt), 1.226 V (slow_cold),
-       1.218 V (slow_hot), 1.522 V (fast_cold); 1.527 V at ff, 1.32 V, 85 C and
-       1.533 V at ff with wcs passives (doc/crossings.rst). Row at 1.65 V met.
+     - comparator_timing gate_stress_v: 1.369 V (tt), 1.282 V (slow_cold),
+       1.254 V (slow_hot), 1.527 V (fast_cold); on an earlier cut 1.527 V at ff,
+       1.32 V, 85 C and 1.533 V at ff with wcs passives (doc/crossings.rst).
+       Row at 1.65 V met.
    * - R14
      - The far slices' kick lands on the near slice's decision.
      - serious
      - S8 opens before S7, and S1 and S2 now open with S8, so the regenerating
        slices no longer reach the input lines.
-     - comparator_timing edge_threshold_mv: -30.0 mV (tt), -47.6 mV
-       (fast_cold), not found at the slow corners, against ±3.1 mV; open after
-       three recorded attempts (design notes). The groups at mean taps agreed
+     - comparator_timing edge_threshold_mv: -49.2 mV (tt), -38.6 mV
+       (slow_cold), -38.7 mV (slow_hot), -65.6 mV (fast_cold), against ±3.1 mV;
+       open after six recorded attempts (design notes). The groups at mean taps agreed
        with a whole-array deck within 0.54 mV at tt, in a run before the last
        clock-generator changes.
    * - R15
@@ -214,4 +215,4 @@ unless they name another run.
      - Rows track_spread at 15 ps and edge_threshold at ±3.1 mV.
      - Both open. With S1 and S2 opening early, the track delay is read when
        they open, against the line's source, so it holds the settling error of
-       the bootstrapped line: 335 to 841 ps.
+       the bootstrapped line: 606 to 1134 ps.
