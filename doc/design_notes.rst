@@ -283,9 +283,9 @@ First PHI8B window too short at slow_cold
    S4 are 2 µm wide, because at a 0.8 V tap they have only about 0.25 V of
    overdrive at slow_cold. With the loads of the redrawn slice in the schematic,
    comparator_timing gives a memory of 2.9 mV at slow_cold, 2.2 mV at slow_hot
-   and 0.35 mV at tt, and comparator_zeroing a reduction of 17.0, 26.5, 13.4 and
-   13.8 at slow_cold, slow_hot, tt and fast_cold, where it found no threshold at
-   the slow corners before. The memory row is still missed at the slow corners.
+   and 0.35 mV at tt, and comparator_zeroing a reduction of 26.5, 13.4 and 13.8 at
+   slow_hot, tt and fast_cold, and 17.0 at slow_cold with the older loads, where
+   it found no threshold at the slow corners before. The memory row is still missed at the slow corners.
 
 Input line pulled by the bootstraps while S1 and S2 sample
    At slow_cold, in the cycle that sets the threshold of slice 63, VINP dips by
@@ -337,8 +337,11 @@ Full-converter ramp still over its CPU budget
    abstol = 1e-10 and vntol = 1e-5 kept every thermometer level within 5 µV and
    every output bit, but saved only 2.7 % of CPU time, so it was not kept.
    abstol = 1e-9, vntol = 1e-4 and chgtol = 1e-13 flipped one thermometer level,
-   so it was dropped. The whole `make test` therefore needs about 420 CPU minutes
-   and cannot finish in 120 minutes on two cores.
+   so it was dropped. On the extracted slice, with about 150 coupling capacitors
+   in each slice, a ramp takes about 56 CPU minutes, and three of four ramps run
+   beside seven other jobs hit the 80-minute limit of the bench, which is now
+   100 minutes. The whole `make test` needs about 520 CPU minutes and cannot
+   finish in 120 minutes on two cores.
 
 Boosted lines short on the redrawn slice
    The first redraw, with X and Y at 11.5 fF, had two PHI1X rails and two PHI2B
@@ -382,3 +385,23 @@ Planted S7 fault no longer caught
    S2 close: switch_order stays met under the fault (109.8 ps at tt, 0.7 ps at
    slow_cold, 73.3 ps at slow_hot, 106.8 ps at fast_cold). The row measures the
    order that the specification names, so the fault stays in as a listed miss.
+
+Memory at the slow corners
+   The memory row (1.25 mV) is met at tt and fast_cold and missed at the slow
+   corners. These attempts were run with comparator_timing:
+
+   - A longer first PHI8B window and S3 and S4 at 2 µm: 23.7 to 2.9 mV at
+     slow_cold on the schematic with the redrawn slice's loads.
+   - X and Y shortened in the layout (31 to 11.5 fF): 23.7 to 18.0 mV at
+     slow_cold with 10 fF loads in the schematic, before the other changes.
+   - S7 at 1.8 µm, for a lower loop gain and a faster autozero loop: the 3 mV
+     decision no longer completed inside the comparison phase, so the change was
+     dropped.
+   - The larger PHI1X booster on the extracted slice with single clock rails:
+     2.29 mV at slow_cold and 1.39 mV at slow_hot.
+
+   What is left is the autozero loop itself. At slow_cold it settles with a
+   time constant of about 0.5 ns, and about 1 ns of autozero remains after the
+   first PHI8B window, so a full-scale step on P leaves about 0.5 % of itself.
+   A faster loop needs more gm in M1 and M2 at the slow corners, which runs
+   into the same bias spread as decision_time.

@@ -164,8 +164,8 @@ run. Ramp figures come from the whole sign-off run named in README.md.
      - Trapezoidal integration for the ramp, checked against gear on the first
        12 periods at tt (every thermometer level within 25 µV, every output bit
        equal), NMOS-only switches.
-     - adc_ramp took 42 to 47 minutes of wall time a run on one core with eight
-       runs sharing the machine, against the 20-minute budget, open. A transient
+     - adc_ramp took about 57 CPU minutes a run on the extracted slice in the
+       whole run on commit 598f19a, against the 20-minute budget, open. A transient
        Newton iteration costs about 28 ms there and the ramp takes about 600
        iterations a period.
    * - R12
@@ -173,8 +173,9 @@ run. Ramp figures come from the whole sign-off run named in README.md.
      - serious
      - NMOS-only switches halve the switched gate load; tail mirror at about
        110 µA at tt.
-     - adc_ramp power_mw at tt: 15.51 mW without the encoder (row at 20 mW met,
-       plan 16 mW).
+     - adc_ramp power_mw at tt: 19.17 mW without the encoder on the extracted
+       slice with the larger PHI1X booster (row at 20 mW met, over the plan's
+       16 mW, open for the encoder's share).
    * - R13
      - The S5 and S6 dummies on a 1.5 VDDA line would see 1.69 V at fast_cold.
      - serious

@@ -30,32 +30,29 @@ Comparator k compares the input with taps k and 64-k of the string, so its thres
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/flash_adc.toml` on commit ceb3ad6 through `.ci/run` in a fresh clone (8 cores, about 55 minutes), with every block simulated from its schematic netlist. The slice's schematic carried the wire loads of its extracted layout (31 fF on X, 30 fF on Y, 17 and 16 fF on the gates). Since then the converter benches simulate the slice from its extracted netlist (capacitance only), and the table has not yet been renewed by a whole run. The typical-corner figures of comparator_timing and comparator_zeroing on the extraction are compared with the schematic's in doc/design_notes.rst. No model exists yet. The drawn slice passes DRC and LVS in `signoff run signoff/adc_slice.toml` (24.0 x 49.75 µm, 1194 µm²).
+The comparator slice is simulated from the extracted netlist of its layout (capacitance only) in every converter bench. The figures below come from the whole sign-off run `signoff run signoff/flash_adc.toml` on commit 598f19a through `.ci/run` in a fresh clone (8 cores, about 70 minutes), except the decision, switch order, threshold, memory, track, stress and zeroing rows, which are single-corner `signoff sim` runs of the same design. No model exists yet. The drawn slice passes DRC and LVS in `signoff run signoff/adc_slice.toml` (27.0 x 49.2 µm, 1328 µm²).
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| Ramp errors at 300 MS/s (missing codes + falling steps + bubbles) | 0 | 2 | 16 | 17 | 4 |
-| Missing codes | 0 | 2 | 3 | 9 | 4 |
+| Ramp errors at 300 MS/s (missing codes + falling steps + bubbles) | 0 | 4 | 6 | 4 | 6 |
+| Missing codes | 0 | 4 | 5 | 4 | 6 |
 | Falling steps | 0 | 0 | 0 | 0 | 0 |
-| Samples with a bubble | 0 | 0 | 13 | 8 | 0 |
-| Ramp errors at 400 MS/s (stretch) | 0 | 3 | | | |
-| Power at 300 MS/s (mW), without the encoder | 20 at tt | 15.51 | 9.55 | 10.68 | 23.02 |
-| Decision time, 3 mV overdrive (ns) | 1.4 at the slow corners | 1.46 | 1.83 | 1.73 | 1.07 |
-| Switch order margin (ps) | 0 or more | 166 | 295 | 285 | 109 |
-| Reset loop gain (gmP - gds)·R7/2 | below 1 | 0.86 | 0.89 | 0.92 | 0.86 |
-| Ad | | 11.5 | 15.9 | 20.9 | 11.7 |
-| Slice supply current, comparator_reset (µA) | | 115 | 54 | 73 | 197 |
-| Threshold error of slices 1 and 63 (mV) | ±3.1 | -30.0 | not found | not found | -47.6 |
-| Memory of a full-scale previous sample (mV) | 1.25 | 1.72 | 23.7 | 21.9 | 0.07 |
-| Track-delay spread at 0.4, 0.6, 0.8 V (ps) | 15 | 467 | 335 | 371 | 841 |
-| Largest gate-source or gate-drain voltage (V) | 1.65 | 1.366 | 1.226 | 1.218 | 1.522 |
-| Autozero reduction of a 5 mV shift on M1 | 5 or more | 14.9 | not found | not found | 15.1 |
-| Periods to start up | 8 | 2 or fewer at every corner | | | |
-| Residual offset sigma, 40 seeds (mV) | 2 at the slow corners | | not found | not found | |
+| Samples with a bubble | 0 | 0 | 1 | 0 | 0 |
+| Ramp errors at 400 MS/s (stretch) | 0 | 4 | | | |
+| Power at 300 MS/s (mW), without the encoder | 20 at tt | 19.17 | 12.08 | 13.23 | 27.52 |
+| Decision time, 3 mV overdrive (ns) | 1.4 at the slow corners | 1.14 | 1.70 | 1.60 | 0.80 |
+| Switch order margin (ps) | 0 or more | 178 | 328 | 313 | 115 |
+| Threshold error of slices 1 and 63 (mV) | ±3.1 | -49.2 | -38.6 | -38.7 | -65.6 |
+| Memory of a full-scale previous sample (mV) | 1.25 | 0.44 | 2.29 | 1.39 | 0.12 |
+| Track-delay spread at 0.4, 0.6, 0.8 V (ps) | 15 | 721 | 606 | 633 | 1134 |
+| Largest gate-source or gate-drain voltage (V) | 1.65 | 1.369 | 1.282 | 1.254 | 1.527 |
+| Autozero reduction of a 5 mV shift on M1 | 5 or more | 12.1 | 8.0 | 14.0 | 13.5 |
+| Residual offset sigma, 40 seeds (mV) | 2 at the slow corners | | 1.50 | 1.16 | |
+| Offset sigma with zeroing held off (mV) | stretch | | 5.86 | 6.15 | |
 
-At tt the power splits into 15.19 mW from VDDA, 0.32 mW from the references and 3 µW in the VDDD input buffers; the clock generator draws 4.6 mA of it. "Not found" means that the search found no threshold inside its window, because the comparator keeps a memory of its previous decision at the slow corners. The rows that are not met, and the parts not built yet, stand in `signoff/pending` with their reasons.
+The rows that are not met, and the parts not built yet, stand in `signoff/pending` with their reasons. The block benches at the crossings of the operating ranges, recorded in doc/crossings.rst, were run on an earlier cut of the design.
 
-Each full-converter ramp took 42 to 47 minutes of wall time on one core with eight runs sharing the machine, comparator_timing 3.5 to 4.5 minutes a corner, comparator_zeroing about 2.6 minutes, a comparator_offset sample about 1.2 minutes, startup about 1 minute and comparator_reset 8 seconds. The block benches at the crossings of the operating ranges are recorded in doc/crossings.rst.
+Each full-converter ramp took about 57 CPU minutes, comparator_timing 5.5 to 6.7 minutes a corner, comparator_zeroing 3.8 to 4.3 minutes, a comparator_offset sample about 1.8 minutes, startup about 1.5 minutes and comparator_reset 13 seconds, so the whole `make test` takes about 520 CPU minutes. Reset loop gain and start-up (1 or 2 periods) are met at every corner in the same run.
 
 ## Use
 
@@ -63,7 +60,7 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the cells, draws the slice, builds the encoder and runs the 128-sample ramp of the whole converter at the typical corner, printing the figures and the code of every sample; the 400 MS/s point runs beside it, each on one core for about 45 minutes |
+| `make sim` | netlists the cells, draws the slice, builds the encoder and runs the 128-sample ramp of the whole converter at the typical corner, printing the figures and the code of every sample; the 400 MS/s point runs beside it, each on one core for about an hour |
 | `make test` | builds everything, runs the project's own tests (the exhaustive encoder test and the tests of the measurement scripts), then `signoff run` on each configuration in signoff/ and prints the open items |
 | `make layout` | draws adc_slice with Magic into build/layout/ and renews doc/adc_slice_layout.png |
 | `make crossings` | runs comparator_reset, startup and comparator_timing once at the crossings of the operating ranges and writes doc/crossings.rst, about 10 minutes on 8 cores |
