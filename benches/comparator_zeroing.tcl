@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts slice_netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts spice_run.tcl]
 
 namespace eval zeroing {
     variable deck [file join [file dirname [file normalize [info script]]] comparator_zeroing.sp]
@@ -29,91 +30,23 @@ proc zeroing::expand {text fingers} {
     return [join $lines \n]
 }
 
-# The deck's title, the corner's header and the cells, then the deck's body
-proc zeroing::write_run {path deck header netlist fingers} {
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trimright $text] \n]
-    set title [lindex $lines 0]
-    set body [lrange $lines 1 end]
-    if {[string tolower [string trim [lindex $body end]]] eq ".end"} {
-        set body [lrange $body 0 end-1]
-    }
-    set channel [open $path w]
-    puts $channel $title
-    puts $channel ".include \"$header\""
-    puts $channel ".include \"$netlist\""
-    puts $channel [expand [join $body \n] $fingers]
-    puts $channel ".end"
-    close $channel
-}
-
-# LOG
-# Lines that void a run. ngspice exits with 0 after most of them, and an alter of a
-# device that does not exist is only such a line.
-proc zeroing::failures {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|no such (vector|device)|\mfailed!\s*$} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    if {![regexp {Doing analysis at TEMP} $text]} {
-        lappend found "no analysis ran"
-    }
-    return $found
-}
-
 # The deck's figures as printed, in its order. residual_mv may be "failed".
 proc zeroing::figures {text} {
     variable names
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $names} {
-            if {$value ne "failed" && (![string is double -strict $value] || [regexp -nocase {nan|inf} $value])} {
-                error "unreadable figure: [string trim $line]"
-            }
-            lappend figures $name $value
-        }
-    }
-    foreach name {open_mv alpha} {
-        if {$name ni $figures} {
-            error "the run printed no $name"
-        }
-    }
-    return $figures
+    return [spice_run::figures $text $names {open_mv alpha} {residual_mv reduction}]
 }
 
 # RUN
 proc zeroing::main {} {
     variable deck
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set directory [file normalize $::env(SIGNOFF_DIR)]
-    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    lassign [spice_run::environment] directory header netlist
     set fingers [netlist::fingers [netlist::read_cells $netlist] adc_slice nmos X G1 CS]
     puts "adc_slice simulated from its [netlist::origin $netlist adc_slice] netlist"
     puts "M1 of adc_slice: [join [string toupper $fingers] {, }]"
 
     set run [file join $directory run.sp]
-    set log [file join $directory run.log]
-    write_run $run $deck [file normalize $::env(SIGNOFF_HEADER)] $netlist $fingers
-    cd $directory
-    set status [catch {exec ngspice -b $run >& $log} message]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice failed: [lindex [split $message \n] 0]; see $log"
-    }
-    set failed [failures $text]
-    if {[llength $failed]} {
-        error "ngspice: [lindex $failed 0]; see $log"
-    }
+    spice_run::compose $run $deck $header $netlist [list apply {{fingers text} {zeroing::expand $text $fingers}} $fingers]
+    set text [spice_run::run $run [file join $directory run.log]]
     foreach {name value} [figures $text] {
         puts "$name = $value"
     }

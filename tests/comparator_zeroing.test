@@ -79,7 +79,8 @@ test expand-3 {a deck that never shifts M1 fails} -body {
 
 test write-1 {the run deck of the bench shifts every finger at both places} -body {
     set run [file join $scratch run.sp]
-    zeroing::write_run $run $zeroing::deck /kit/header.spice /run/cells.spice {x0 x2 x4 x5}
+    spice_run::compose $run $zeroing::deck /kit/header.spice /run/cells.spice \
+        [list apply {{fingers text} {zeroing::expand $text $fingers}} {x0 x2 x4 x5}]
     set channel [open $run]
     set lines [split [string trim [read $channel]] \n]
     close $channel
@@ -100,23 +101,23 @@ set clean {
 
 test log-1 {a clean log has no failure, and its figures are read in order} -body {
     set text [join $clean \n]
-    list [zeroing::failures $text] [zeroing::figures $text]
+    list [spice_run::failures $text] [zeroing::figures $text]
 } -result {{} {residual_mv 6.250000e-01 reduction 1.488518e+01 open_mv 9.303200e+00 alpha 5.374500e-01}}
 
 test log-2 {a search that found no threshold is a figure, not a failure} -body {
     set text [join [lreplace $clean 2 3 "residual_mv = failed"] \n]
-    list [zeroing::failures $text] [zeroing::figures $text]
+    list [spice_run::failures $text] [zeroing::figures $text]
 } -result {{} {residual_mv failed open_mv 9.303200e+00 alpha 5.374500e-01}}
 
 test log-3 {errors, a failed measure and a missing device void the run} -body {
-    zeroing::failures [join [list {*}$clean \
+    spice_run::failures [join [list {*}$clean \
         "Error: no such device or model name n.xslice.x99.nsg13_lv_nmos" \
         " meas tran phi1_fall when v(phi1x)=0.6 fall=1 td=3n failed!" \
         "doAnalyses: TRAN:  Timestep too small"] \n]
 } -result {{Error: no such device or model name n.xslice.x99.nsg13_lv_nmos} {meas tran phi1_fall when v(phi1x)=0.6 fall=1 td=3n failed!} {doAnalyses: TRAN:  Timestep too small}}
 
 test log-4 {a log without an analysis fails} -body {
-    zeroing::failures [join [lrange $clean 1 end] \n]
+    spice_run::failures [join [lrange $clean 1 end] \n]
 } -result {{no analysis ran}}
 
 test log-5 {a garbled figure fails} -body {
