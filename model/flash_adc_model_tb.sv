@@ -27,7 +27,7 @@ module flash_adc_model_tb #(
 );
 
     localparam real Lsb = (VREFP - VREFN) * 2.0 / 64.0;
-    localparam real RampSpan = 1.04 * 32.0 * Lsb;   // 1.04 FS, peak
+    localparam real RampSpan = 40.0 * Lsb;          // peak, wide enough for a gain loss
     localparam real ToneAmplitude = 31.5 * Lsb;     // peak at the centres of codes 0 and 63
     localparam real Pi = 3.141592653589793;
     localparam int  Warmup = 4;
