@@ -168,3 +168,39 @@ proc model_metrics::figures {draws} {
         dnl95_lsb [held_by $dnl 0.95 max] inl95_lsb [held_by $inl 0.95 max] enob_bits [held_by $enob 0.95 min] \
         dnl_worst_lsb [peak $dnl] inl_worst_lsb [peak $inl] enob_lowest_bits [lindex [lsort -real $enob] 0]]
 }
+
+# AGREEMENT
+# One line of codes, as the ramp testbench writes it
+proc model_metrics::read_codes {path} {
+    variable codes
+    if {![file exists $path]} {
+        error "no model record $path"
+    }
+    set channel [open $path]
+    set values [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {![llength $values]} {
+        error "$path holds no code"
+    }
+    foreach value $values {
+        if {![string is integer -strict $value] || $value < 0 || $value >= $codes} {
+            error "$path has the code '$value'"
+        }
+    }
+    return $values
+}
+
+proc model_metrics::compare {model transistor} {
+    if {![llength $model] || [llength $model] != [llength $transistor]} {
+        error "[llength $model] model codes against [llength $transistor] transistor codes"
+    }
+    set mismatched 0
+    set largest 0
+    foreach a $model b $transistor {
+        if {$a != $b} {
+            incr mismatched
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+    }
+    return [dict create mismatched_samples $mismatched max_code_difference $largest]
+}

@@ -100,3 +100,36 @@ proc spice_run::environment {} {
     return [list [file normalize $::env(SIGNOFF_DIR)] [file normalize $::env(SIGNOFF_HEADER)] \
         [file normalize $::env(SIGNOFF_NETLIST)]]
 }
+
+# PROJECT FILES
+# A deck bench names project files under $ROOT. Included files are written into the deck,
+# and any other file is linked into the run folder under its own name, because d_cosim
+# takes a short path best.
+proc spice_run::inline_root {root directory text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> relative]} {
+            set path [file join $root $relative]
+            if {![file exists $path]} {
+                error "the deck includes $relative, which is missing"
+            }
+            set channel [open $path]
+            set included [string trimright [read $channel]]
+            close $channel
+            lappend lines [inline_root $root $directory $included]
+            continue
+        }
+        while {[regexp {\$ROOT/([^"\s\]]+)} $line -> relative]} {
+            set path [file join $root $relative]
+            if {![file exists $path]} {
+                error "the deck names $relative, which is missing"
+            }
+            set link [file join $directory [file tail $relative]]
+            file delete $link
+            file link -symbolic $link $path
+            set line [string map [list "\$ROOT/$relative" "./[file tail $relative]"] $line]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}

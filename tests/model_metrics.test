@@ -137,4 +137,27 @@ test records-7 {an empty record fails} -body {
     model_metrics::read_records [write_record empty.txt {}]
 } -returnCodes error -match glob -result {* holds no record}
 
+# AGREEMENT
+test compare-1 {equal records agree} -body {
+    model_metrics::compare {0 1 2 3} {0 1 2 3}
+} -result {mismatched_samples 0 max_code_difference 0}
+
+test compare-2 {differences are counted and the largest is kept, in both orders} -body {
+    list [model_metrics::compare {0 1 5 3 4} {0 2 2 3 4}] [model_metrics::compare {0 2 2 3 4} {0 1 5 3 4}] \
+        [model_metrics::compare {9 1 2} {7 1 3}]
+} -result {{mismatched_samples 2 max_code_difference 3} {mismatched_samples 2 max_code_difference 3} {mismatched_samples 2 max_code_difference 2}}
+
+test compare-3 {records of unequal length fail} -body {
+    model_metrics::compare {0 1 2} {0 1}
+} -returnCodes error -result {3 model codes against 2 transistor codes}
+
+test codes-1 {a code line is read} -body {
+    model_metrics::read_codes [write_record codes.txt {" 0 0 1 63"}]
+} -result {0 0 1 63}
+
+test codes-2 {a garbled or empty code line fails} -body {
+    list [catch {model_metrics::read_codes [write_record codes_bad.txt {" 0 1.5 2"}]} message] $message \
+        [catch {model_metrics::read_codes [write_record codes_empty.txt {""}]}]
+} -match glob -result {1 {* has the code '1.5'} 1}
+
 cleanupTests
