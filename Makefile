@@ -8,7 +8,7 @@ CELLS       := adc_slice sr_latch clock_gen bias_gen
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 ENCODER_VVP := build/encoder/adc_encoder_cosim.vvp
 
-.PHONY: all build netlist encoder layout sim test unit signoff crossings clean
+.PHONY: all build netlist encoder layout sim test unit signoff crossings plots clean
 
 all: build
 
@@ -82,6 +82,12 @@ sim: build
 # Block benches at the crossings of the operating ranges, recorded in doc/crossings.rst
 crossings: netlist
 	tclsh sweeps/crossings.tcl doc/crossings.rst
+
+# Datasheet plots from a whole sign-off run; name the run that made them
+RUN_FOLDER ?= build/signoff/flash_adc/spec
+RUN_NAME   ?= whole sign-off run
+plots:
+	tclsh scripts/plots.tcl $(RUN_FOLDER) "$(RUN_NAME)" $(RUN_FOLDER) "$(RUN_NAME)" doc/plots
 
 clean:
 	rm -rf build
