@@ -73,9 +73,9 @@ meas tran current_bottom avg i(vvrefn) from=$&count_start to=$&count_stop
 let power_analog_mw = -1e3*supply_analog*current_analog
 let power_ref_mw = -1e3*(reference_top*current_top + reference_bottom*current_bottom)
 let power_vddd_mw = -1e3*supply_digital*current_digital
-let power_mw = power_analog_mw + power_ref_mw + power_vddd_mw
+let power_supplies_mw = power_analog_mw + power_ref_mw + power_vddd_mw
 let clock_period_ns = 1e9*clock_period
-print power_mw power_analog_mw power_ref_mw power_vddd_mw clock_period_ns
+print power_supplies_mw power_analog_mw power_ref_mw power_vddd_mw clock_period_ns
 
 * SAMPLED LEVELS FOR THE POST
 set wr_singlescale

@@ -1,4 +1,6 @@
-source [file join [file dirname [file normalize [info script]]] .. scripts ramp_metrics.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts ramp_metrics.tcl]
+source [file join $root scripts encoder_power.tcl]
 
 set warmup 8
 set count 128
@@ -36,3 +38,38 @@ puts "codes: [dict get $figures codes]"
 foreach name {ramp_errors missing_codes nonmonotonic_steps bubbles code_mismatches largest_code_step} {
     puts "$name = [dict get $figures $name]"
 }
+
+# ENCODER POWER
+# The deck runs the encoder in d_cosim, so VDDD carries only its input buffers. The
+# encoder's own power comes from OpenSTA on a netlist synthesised at the run's corner,
+# with the thermometer of this ramp as its activity.
+if {[catch {
+    foreach name {SIGNOFF_PROCESS SIGNOFF_VDDD} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set supplies [encoder_power::log_figures [file join $folder run.log] \
+        {power_analog_mw power_ref_mw power_vddd_mw clock_period_ns}]
+    set period [dict get $supplies clock_period_ns]
+    set liberty [encoder_power::liberty $env(SIGNOFF_PROCESS) $env(SIGNOFF_VDDD)]
+    set vcd [file join $folder encoder_activity.vcd]
+    set netlist [file join $folder encoder_synth.v]
+    set toggles [encoder_power::write_vcd $table $vcd $period $warmup $count]
+    encoder_power::synthesize [file join $root rtl adc_encoder.sv] $liberty $netlist \
+        [file join $folder encoder_synth.log]
+    set report [encoder_power::run_sta $liberty $netlist $vcd $period [file join $folder encoder_sta.log]]
+    set encoder_mw [encoder_power::report_mw $report Total]
+} message]} {
+    fail $message
+}
+
+puts "encoder activity: VCD of clk, rst_n and T0 to T62 over $count periods from ramp_data.txt,\
+    each level against half of v(vddd), $toggles thermometer toggles, read by OpenSTA"
+puts "encoder netlist: Yosys onto [file tail $liberty]"
+puts [format "encoder_power_mw = %.4f" $encoder_mw]
+set total [expr {[dict get $supplies power_analog_mw] + [dict get $supplies power_ref_mw]
+                 + [dict get $supplies power_vddd_mw] + $encoder_mw}]
+puts [format "power_mw = %.4f (VDDA %.4f + references %.4f + VDDD buffers %.4f + encoder %.4f)" \
+    $total [dict get $supplies power_analog_mw] [dict get $supplies power_ref_mw] \
+    [dict get $supplies power_vddd_mw] $encoder_mw]

@@ -33,14 +33,17 @@ proc case_figures {name} {
     return $figures
 }
 
-# Runs the post on a copy of a case in a fresh folder and returns its exit
-# status and output.
+# Runs the post on a copy of a case and the deck log in a fresh folder at the
+# typical corner, and returns its exit status and output.
 proc run_post {name} {
     set folder [makeDirectory post_[pid]_[incr ::run_count]]
     if {$name ne ""} {
         file copy -force [file join $::cases $name] [file join $folder ramp_data.txt]
     }
+    file copy -force [file join $::cases ramp_run.log] [file join $folder run.log]
     set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_PROCESS) tt
+    set ::env(SIGNOFF_VDDD) 1.2
     set status [catch {
         exec [info nameofexecutable] [file join $::root benches adc_ramp_post.tcl] 2>@1
     } output]
@@ -217,9 +220,10 @@ test bad-time {rows out of order fail} -body {
 
 # POST
 
-test post-ideal {the post prints every figure and writes the codes} -body {
+test post-ideal {the post prints every ramp figure and writes the codes} -body {
     lassign [run_post ramp_ideal.dat] status output folder
     set lines [lsearch -all -inline -regexp [split $output \n] { = }]
+    set lines [lsearch -all -inline -not -regexp $lines {power_mw = }]
     set channel [open [file join $folder ramp_codes.txt] r]
     set written [llength [split [string trim [read $channel]] \n]]
     close $channel

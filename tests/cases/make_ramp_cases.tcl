@@ -1,4 +1,4 @@
-# Writes the made-up ramp data of tests/ramp_metrics.test into this folder.
+# Writes the made-up ramp data of tests/ramp_metrics.test and tests/encoder_power.test into this folder.
 # Run with: tclsh tests/cases/make_ramp_cases.tcl
 
 set folder [file dirname [file normalize [info script]]]
@@ -171,6 +171,18 @@ foreach line $lines {
     lappend trimmed [join [lreplace $line 42 42] " "]
 }
 write_lines ramp_missing_column.dat $trimmed
+
+# DECK LOG
+# The lines of the ramp deck that the post reads. power_analog_mw comes twice, and
+# the post must take the last.
+write_lines ramp_run.log [list \
+    "No. of Data Rows : 15111" \
+    "power_supplies_mw = 1.5100000000e+01" \
+    "power_analog_mw = 1.0000000000e+00" \
+    "power_analog_mw = 1.4000000000e+01" \
+    "power_ref_mw = 1.0000000000e+00" \
+    "power_vddd_mw = 1.0000000000e-01" \
+    [format "clock_period_ns = %.10e" [expr {1e9 * $period}]]]
 
 # CODE SEQUENCES
 write_lines codes_ideal.txt [list $ideal]
