@@ -19,7 +19,7 @@ module flash_adc_model #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  int unsigned seed,                 // mismatch draw
+    input  int unsigned seed,                 // mismatch draw, taken again on every change
     input  real         vinp,                 // V, input lines at the sampling instant
     input  real         vinn,
     input  real         slope_p,              // V/s, their slopes there
@@ -65,14 +65,20 @@ module flash_adc_model #(
     // and each comparator's own residual offset.
     real threshold [Comparators];
 
-    always @(seed) begin
-        state = 64'h9e3779b97f4a7c15 ^ (longint'(seed) << 20) ^ longint'(seed);
+    task automatic draw(input int unsigned value);
+        state = 64'h9e3779b97f4a7c15 ^ (longint'(value) << 20) ^ longint'(value);
         repeat (4) state = next_state(state);
         for (int n = 0; n < Comparators; n++)
             threshold[n] = tap(n + 1) - tap(63 - n)
                 + EDGE_LOW + (EDGE_HIGH - EDGE_LOW) * n / (Comparators - 1)
                 + OFFSET_MEAN + OFFSET_SIGMA * gauss();
-    end
+    endtask
+
+    initial
+        draw(seed);
+
+    always @(seed)
+        draw(seed);
 
     // TRACKING
     // Each plate lags its line by a level-dependent delay, a parabola through three levels.
@@ -105,7 +111,9 @@ module flash_adc_model #(
 
         decided = therm;
         for (int n = 0; n < Comparators; n++) begin
-            overdrive = sample - threshold[n] + NOISE * gauss();
+            overdrive = sample - threshold[n];
+            if (NOISE > 0.0)
+                overdrive = overdrive + NOISE * gauss();
             if (overdrive > smallest_decided)
                 decided[n] = 1'b1;
             else if (overdrive < -smallest_decided)
