@@ -6,7 +6,7 @@ namespace eval model_blocks {
     variable keys {
         offset_mean_mv offset_sigma_mv offset_count noise_mv string_noise_fraction
         decision_points decision_tau_ns decision_offset_ns window_ns track_delay_ps
-        memory_mv memory_step_mv edge_low_mv edge_high_mv
+        track_ramp_ps memory_mv memory_step_mv edge_low_mv edge_high_mv sample_ns
     }
     variable slices 40     ;# slices of the offset deck
     variable delay 150e-12 ;# read of Y-X after PHI7B falls through VDDA/2
@@ -214,7 +214,7 @@ proc model_blocks::noise_figures {text} {
 # edge INSTANCE CYCLE THRESHOLD, memory INSTANCE CYCLE REFP REFN,
 # track CYCLE LEVEL LINE PLATE rise|fall SOURCE, decision SLICE CYCLE OVERDRIVE
 proc model_blocks::read_plan {text} {
-    set plan [dict create windows {} comparison {} edge {} memory {} track {} decision {}]
+    set plan [dict create windows {} comparison {} edge {} memory {} track {} decision {} still {}]
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         set kind [lindex $fields 0]
@@ -231,6 +231,13 @@ proc model_blocks::read_plan {text} {
                 }
                 dict set plan comparison [lrange $fields 1 end]
             }
+            still {
+                if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 1]]
+                        || ![string is integer -strict [lindex $fields 2]]} {
+                    error "unreadable line: $line"
+                }
+                dict set plan still [lindex $fields 1] [lrange $fields 2 end]
+            }
             edge - memory - track - decision {
                 set sizes {edge 4 memory 5 track 7 decision 4}
                 if {[llength $fields] != [dict get $sizes $kind]} {
@@ -240,7 +247,7 @@ proc model_blocks::read_plan {text} {
             }
         }
     }
-    foreach kind {windows comparison edge memory track decision} {
+    foreach kind {windows comparison edge memory track decision still} {
         if {![llength [dict get $plan $kind]]} {
             error "the run printed no $kind lines"
         }
@@ -383,6 +390,51 @@ proc model_blocks::window {waves plan cycle outputs} {
     return [expr {[tcl::mathfunc::min {*}$falls] - $start}]
 }
 
+# TRACK DELAY
+# The plate's lag behind the source on a ramp holds the static error that the
+# bootstraps leave at that level as well. The same reading on a still input at the
+# same level is taken off, so the rest scales with the slope.
+proc model_blocks::plate_error {waves plan cycle plate source} {
+    set start [timing::cycle_start $plan $cycle]
+    set end [timing::cycle_end $plan $cycle]
+    set middle [expr {[timing::value_at $waves vdda $start] / 2}]
+    set read [expr {[first_crossing $waves phi8b $middle fall $start $end "cycle $cycle"] - 50e-12}]
+    return [list $read [expr {[timing::value_at $waves $source $read] - [timing::value_at $waves $plate $read]}]]
+}
+
+proc model_blocks::dynamic_delay {waves plan ramp still} {
+    lassign $ramp cycle level wire plate edge source
+    lassign [plate_error $waves $plan $cycle $plate $source] read moving
+    set slope [expr {([timing::value_at $waves $source [expr {$read + 20e-12}]]
+        - [timing::value_at $waves $source [expr {$read - 20e-12}]]) / 40e-12}]
+    if {abs($slope) < 1e6} {
+        error "$source does not move when read in cycle $cycle"
+    }
+    lassign $still still_cycle still_plate still_source
+    lassign [plate_error $waves $plan $still_cycle $still_plate $still_source] still_read static
+    set level_now [timing::value_at $waves $still_source $still_read]
+    if {abs($level_now - $level) > 0.02} {
+        error "$still_source is at [format %.3f $level_now] V in cycle $still_cycle, not at $level V"
+    }
+    return [expr {1e12 * ($moving - $static) / $slope}]
+}
+
+# SAMPLING INSTANT
+# From the CLK rise to the instant where the track delay is read, 50 ps before PHI8B ends
+# its second window, when S1 and S2 open. The model samples the input there.
+proc model_blocks::sample_instant {waves plan cycle} {
+    set start [timing::cycle_start $plan $cycle]
+    set end [timing::cycle_end $plan $cycle]
+    set middle [expr {[timing::value_at $waves vdda $start] / 2}]
+    set rise [first_crossing $waves clk $middle rise [expr {$start - 0.5e-9}] $end "cycle $cycle"]
+    set fall [first_crossing $waves phi8b $middle fall $start $end "cycle $cycle"]
+    set instant [expr {$fall - 50e-12 - $rise}]
+    if {$instant <= 0} {
+        error "PHI8B ends its window before CLK rises in cycle $cycle"
+    }
+    return $instant
+}
+
 # MEMORY
 # Residue of each plate on its tap at the CLK rise that ends autozero, as comparator_timing
 # reads it, and the step that autozero had to remove, the plate against its tap at the CLK
@@ -436,15 +488,26 @@ proc model_blocks::timing_figures {text waves} {
     dict set figures window_ns [expr {1e9 * [window $waves $plan [lindex $comparison 0] [lrange $comparison 1 end]]}]
 
     set track [timing::track_figures $waves $plan]
+    set ramp_delays {}
     set delays {}
     foreach level {0.4 0.6 0.8} {
         set name track_delay_[string map {. {}} $level]_ps
         if {![dict exists $track $name]} {
             error "no track delay at $level V"
         }
-        lappend delays $level [dict get $track $name]
+        lappend ramp_delays $level [dict get $track $name]
     }
-    dict set figures track_delay_ps $delays
+    foreach request [dict get $plan track] {
+        lassign $request cycle level wire plate edge source
+        if {![dict exists $plan still $level]} {
+            error "no still reading at $level V"
+        }
+        lappend delays $level [dynamic_delay $waves $plan $request [dict get $plan still $level]]
+    }
+    dict set figures track_ramp_ps $ramp_delays
+    dict set figures track_delay_ps [lsort -stride 2 -real -index 0 $delays]
+    set cycles [lmap request [dict get $plan track] {lindex $request 0}]
+    dict set figures sample_ns [expr {1e9 * [sample_instant $waves $plan [lindex $cycles end]]}]
 
     set figures [dict merge $figures [memory $waves $plan [dict get $plan memory]]]
     foreach request [dict get $plan edge] {

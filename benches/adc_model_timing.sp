@@ -233,6 +233,9 @@ echo memory xslice63 4 tap63 tap1
 echo track 4 0.4 vinp xdecision3.p rise inps
 echo track 4 0.8 vinn xdecision3.q fall inns
 echo track 5 0.6 vinp xdecision3.p rise inps
+echo still 0.8 2 xslice63.p inps
+echo still 0.4 2 xslice63.q inns
+echo still 0.6 6 xdecision3.p inps
 echo comparison 2 outp1 outn1 outp63 outn63
 echo decision 1 6 $&od1
 echo decision 1 7 -$&od1

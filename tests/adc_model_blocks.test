@@ -349,6 +349,7 @@ edge xslice63 1 0.3875
 memory xslice1 2 tap1 tap63
 track 1 0.4 vinp xdecision3.p rise inps
 decision 1 1 0.0003
+still 0.4 2 xdecision3.p inps
 }
 
 test plan-1 {every kind of line is read} -body {
@@ -363,5 +364,39 @@ test plan-2 {a missing kind of line fails} -body {
 test plan-3 {a short line fails} -body {
     model_blocks::read_plan [string map {"memory xslice1 2 tap1 tap63" "memory xslice1 2"} $plan_text]
 } -returnCodes error -result {unreadable line: memory xslice1 2}
+
+# TRACK DELAY
+set cycles_plan [dict create windows {1 1000e-12 2 4000e-12 3 7000e-12}]
+
+# A source that ramps at 0.2 V/ns in cycle 1 and stands at 0.4 V in cycle 2, and a plate
+# 10 mV low at rest that also lags by 50 ps on the ramp
+test delay-1 {the static error is taken off, and the rest divided by the slope} -body {
+    set waves [dict merge [waves [phases]] [waves {
+        src {{0 0.3} {1000 0.3} {2000 0.5} {3000 0.4} {9000 0.4}}
+        plate {{0 0.28} {1000 0.28} {2000 0.48} {3000 0.39} {9000 0.39}}
+    }]]
+    format %.2f [model_blocks::dynamic_delay $waves $cycles_plan {1 0.4 line plate rise src} {2 plate src}]
+} -result 50.00
+
+test delay-2 {a falling source gives the same lag} -body {
+    set waves [dict merge [waves [phases]] [waves {
+        src {{0 0.5} {1000 0.5} {2000 0.3} {3000 0.4} {9000 0.4}}
+        plate {{0 0.5} {1000 0.5} {2000 0.3} {3000 0.39} {9000 0.39}}
+    }]]
+    format %.2f [model_blocks::dynamic_delay $waves $cycles_plan {1 0.4 line plate fall src} {2 plate src}]
+} -result 50.00
+
+test delay-3 {a still reading away from its level fails} -body {
+    set waves [dict merge [waves [phases]] [waves {
+        src {{0 0.3} {1000 0.3} {2000 0.5} {3000 0.6} {9000 0.6}}
+        plate {{0 0.28} {1000 0.28} {2000 0.48} {3000 0.59} {9000 0.59}}
+    }]]
+    model_blocks::dynamic_delay $waves $cycles_plan {1 0.4 line plate rise src} {2 plate src}
+} -returnCodes error -result {src is at 0.600 V in cycle 2, not at 0.4 V}
+
+test sample-1 {the sampling instant counts from the CLK rise} -body {
+    set waves [dict merge [waves [phases]] [waves {clk {{0 0} {900 0} {1100 1.2} {2500 1.2} {2700 0}}}]]
+    format %.1f [expr {1e12 * [model_blocks::sample_instant $waves $cycles_plan 1]}]
+} -result 550.0
 
 cleanupTests
