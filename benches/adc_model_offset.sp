@@ -96,9 +96,10 @@ Xwire9 vinn 0 cparasitic C=300f
 * The shunt of comparator_offset, without which mismatch samples lose their operating point at
 * slow_cold, and the clock generator hints of comparator_timing, without which the operating
 * point of the 40 slices takes a long gmin stepping. At slow_cold mismatch samples the direct
-* solution still fails, and gmin stepping then took 164 s without the latch hints and the
-* higher iteration limit, 85 s with them.
-.option rshunt=1e12 itl1=500
+* solution still fails and gmin stepping fails after it, so gmin stepping is skipped and source
+* stepping follows 100 direct iterations. On the slow_cold sample of seed 1 that took 31 s
+* against 130 s, to the same operating point within 20 uV.
+.option rshunt=1e12 itl1=100 gminsteps=0
 .nodeset v(xunit1.q)=0 v(xunit1.qb)={vdd}
 .nodeset v(xunit2.q)=0 v(xunit2.qb)={vdd}
 .nodeset v(xunit3.q)=0 v(xunit3.qb)={vdd}
