@@ -83,11 +83,13 @@ sim: build
 crossings: netlist
 	tclsh sweeps/crossings.tcl doc/crossings.rst
 
-# Datasheet plots from a whole sign-off run; name the run that made them
+# Datasheet plots and results table from a whole sign-off run; name the run that made them
 RUN_FOLDER ?= build/signoff/flash_adc/spec
 RUN_NAME   ?= whole sign-off run
 plots:
 	tclsh scripts/plots.tcl $(RUN_FOLDER) "$(RUN_NAME)" $(RUN_FOLDER) "$(RUN_NAME)" doc/plots
+	tclsh scripts/results_table.tcl signoff/flash_adc.limits.toml signoff/flash_adc.toml \
+	    $(RUN_FOLDER)/values.csv "$(RUN_NAME)" > doc/results.rst
 
 clean:
 	rm -rf build
