@@ -405,3 +405,41 @@ Memory at the slow corners
    first PHI8B window, so a full-scale step on P leaves about 0.5 % of itself.
    A faster loop needs more gm in M1 and M2 at the slow corners, which runs
    into the same bias spread as decision_time.
+
+Model and its block runs
+------------------------
+
+Track delay read from a static error
+   comparator_timing reads the plate's lag behind the source on a 0.1 V/ns ramp
+   as a delay, and finds 606 to 1134 ps of spread over 0.4, 0.6 and 0.8 V. Taken
+   into the first model as it stands, that delay scaled with the slope of the
+   140 MHz tone (up to 0.35 V/ns) and gave 2.9 bits at tt. The block run of
+   adc_model now reads the same plate on a still input at the same level and
+   takes that static error off. The rest is 64, 76 and 41 ps at tt and 91, 139
+   and 31 ps at slow_hot, so most of the row's spread is the level-dependent
+   static error that the bootstraps leave on the lines. The static part reaches
+   the model as the gain loss through the edge errors. The track_spread row keeps
+   its definition and stays open.
+
+Operating point of 40 mismatched slices
+   The offset deck of adc_model, 40 slices on one clock generator, failed its
+   direct operating point at slow_cold mismatch samples, failed gmin stepping
+   after it and found a solution by source stepping, 130 s of one core. Gmin
+   stepping is now skipped (gminsteps = 0) after 100 direct iterations. On the
+   seed 1 sample that took 31 s, to the same solution within 20 µV.
+
+Planted circuit fault of the model
+   A first version of the fault drew C1 and C2 at a quarter of their area. The
+   block runs probe X, Y, P and Q inside the slice, and in the extraction of a
+   changed layout these nets lose the names that the sign-off gives them, so
+   the run stopped before the model. The fault now halves the sides of CB1,
+   the PHI1X booster in clock_gen, which is simulated from its schematic. With
+   it, at tt a slice 10 mV from its threshold decides the wrong way after
+   autozero, and at slow_cold the slice with 100 mV of overdrive no longer
+   decides, so adc_model gets no figure at either corner.
+
+Double bubbles that a three-input majority keeps
+   For codes 2 to 61, flipping T(c-1) and T(c+2) at once leaves a bubble after
+   the majority, and the encoder gives c - 1 or c + 1. No three-input majority
+   removes this pattern. encoder_bench draws its random double bubbles among the
+   pairs that the majority removes and reports any draw it had to replace.

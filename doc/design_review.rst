@@ -57,8 +57,15 @@ Findings of the first review
      - The kick on the loaded input line is a gain error that the slice benches and
        the model miss.
      - serious
-     - The model takes the gain loss from the loaded-line slice bench.
-     - Open. The model does not exist yet; model_agreement is pending.
+     - The model takes the gain loss from the edge errors of a slice on a line
+       loaded as by the other 62 slices, and model_agreement runs it with noise
+       and random offsets off.
+     - model_agreement at tt (signoff sim on commit b4c9532's design): 17 of
+       128 samples differ, each by one code (row at 4 samples open, row at one
+       code met). The model's codes sit one lower above mid-scale and one
+       higher below it, as from a gain loss about 9 % larger than the
+       transistors'; the one-run edge estimate of the block runs reads 52.4 mV
+       at slice 63 against 48.0 mV from the bisection of comparator_timing.
    * - R8
      - CI does not fit two cores at the 30-minute aim.
      - serious
@@ -74,7 +81,11 @@ Findings of the first review
      - kT/C noise counted one capacitor at 27 C.
      - minor
      - 0.6 mV budget with C1 about 60 fF, carried into ENOB.
-     - Open. The noise estimate comes with the model.
+     - adc_model noise estimate from .noise (autozero, tracking and comparison
+       states, string included): 0.93 mV at slow_hot sample 1, 0.90 mV at tt,
+       over the 0.6 mV budget. In the model at slow_hot it costs 0.02 bit of
+       ENOB (5.14 against 5.17 bits without noise), so the budget is open but
+       does not bind a row.
    * - M3
      - The input-line time constant missed its own limit at cap wcs.
      - minor
@@ -84,7 +95,11 @@ Findings of the first review
      - power_mw left out the encoder.
      - minor
      - Add the encoder's power from OpenSTA with the run's activity.
-     - Open. power_mw is the analog and reference power; the encoder's share is pending.
+     - adc_ramp at tt: the post synthesizes the encoder at the corner and runs
+       OpenSTA with the run's thermometer activity. On the tt ramp data of the
+       whole run on commit 598f19a it gives 0.115 mW for the encoder and
+       19.29 mW in all (VDDA 18.87, references 0.30, VDDD buffers 0.003);
+       row at 20 mW met.
    * - M5
      - offset_open_mv could not be measured as written because the gates float.
      - minor
@@ -174,8 +189,8 @@ run. Ramp figures come from the whole sign-off run named in README.md.
      - NMOS-only switches halve the switched gate load; tail mirror at about
        110 µA at tt.
      - adc_ramp power_mw at tt: 19.17 mW without the encoder on the extracted
-       slice with the larger PHI1X booster (row at 20 mW met, over the plan's
-       16 mW, open for the encoder's share).
+       slice with the larger PHI1X booster, 19.29 mW with the encoder's
+       0.115 mW from OpenSTA (row at 20 mW met, over the plan's 17 mW).
    * - R13
      - The S5 and S6 dummies on a 1.5 VDDA line would see 1.69 V at fast_cold.
      - serious
