@@ -96,7 +96,7 @@ proc plots::ramp {folder run output scratch} {
         lappend curves "'$data' using 1:2 with steps title '$corner'"
     }
     gnuplot "set output '$output'
-set title \"Ramp codes, 128 samples at 300 MS/s over 1.04 FS ($run, transistors)\" noenhanced
+set title \"Ramp codes, 128 samples at 300 MS/s over 1.04 FS, transistors\\n$run\" noenhanced
 set xlabel 'sample'
 set ylabel 'output code'
 set key top left
@@ -129,7 +129,8 @@ proc plots::linearity {record corner run output scratch} {
     set data [file join $scratch linearity.dat]
     write_data $data $rows
     gnuplot "set output '$output'
-set title \"Model DNL and INL at $corner, draw $seed, the 95 % INL of [dict size $draws] draws ($run)\" noenhanced
+set title \"Model DNL and INL at $corner, draw $seed, the 95 % INL of [dict size $draws] draws\\n$run\" noenhanced
+set xrange \[0:63\]
 set xlabel 'code'
 set ylabel 'LSB'
 set grid
@@ -159,7 +160,7 @@ proc plots::tone {record corner run output scratch} {
     set enob [format %.2f [model_metrics::enob $tone $cycles]]
     set tone_mhz [format %.1f [expr {300.0 * $cycles / $count}]]
     gnuplot "set output '$output'
-set title \"Model spectrum, $tone_mhz MHz at 300 MS/s, $corner, draw $seed, ENOB $enob ($run)\" noenhanced
+set title \"Model spectrum, $tone_mhz MHz at 300 MS/s, $corner, draw $seed, ENOB $enob\\n$run\" noenhanced
 set xlabel 'frequency (MHz)'
 set ylabel 'dB below the tone'
 set yrange \[-100:5\]
@@ -201,7 +202,7 @@ proc plots::decision {folder run output scratch} {
         lappend curves "'$data' using 1:2 with linespoints title '$corner'"
     }
     gnuplot "set output '$output'
-set title \"Decision time against overdrive, extracted slice ($run)\" noenhanced
+set title \"Decision time against overdrive, extracted slice\\n$run\" noenhanced
 set xlabel 'overdrive (mV)'
 set ylabel 'decision time (ns)'
 set logscale x
