@@ -443,3 +443,20 @@ Double bubbles that a three-input majority keeps
    the majority, and the encoder gives c - 1 or c + 1. No three-input majority
    removes this pattern. encoder_bench draws its random double bubbles among the
    pairs that the majority removes and reports any draw it had to replace.
+
+Model against the transistor ramp
+   model_agreement at tt found 17 of 128 samples one code apart. The model's
+   code is one lower above mid-scale and one higher below it, so its gain loss
+   is too large in the interior. The block run's one-run edge estimate (the
+   plate difference when S1 and S2 open) reads -51.1 and +52.4 mV for slices
+   1 and 63, against -49.2 and +48.0 mV from the bisection of comparator_timing.
+   The same model on the same transistor codes, run apart from the bench:
+
+   - with the bisection's edge errors: 3 samples differ;
+   - with those and the bisection's mean offset (-0.74 mV): 5 samples;
+   - with the block run's edges and no mean offset: 20 samples.
+
+   A fix is an edge threshold that includes the comparator's own decision,
+   for example extrapolated from the regenerating X - Y at two inputs as the
+   offset deck does, within the CPU budget of adc_model. It is not built yet,
+   and model_agreement_samples stays open.
