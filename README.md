@@ -54,7 +54,7 @@ The figures come from the whole sign-off run on commit 598f19a for the transisto
 
 The pins, operating conditions, power breakdown, timing, the model and the plots are in [doc/datasheet.rst](doc/datasheet.rst).
 
-The whole `make test` takes about 600 CPU minutes, over the 240 of its budget, and about 100 minutes on 8 cores. Each full-converter ramp takes about 57 CPU minutes (adc_ramp at four corners and 400 MS/s, and again in model_agreement), a comparator_offset sample about 1.8 minutes, comparator_timing 5.5 to 6.7 minutes a corner, comparator_zeroing about 4 minutes, an adc_model sample about 2.5 to 4 minutes, the encoder flow about 5 minutes, startup 1.5 minutes, and comparator_reset, encoder_bench and encoder_reset under half a minute each.
+The whole `make test` takes about 600 CPU minutes, over the 240 of its budget, and about 120 minutes on 8 cores. Each full-converter ramp takes about 57 CPU minutes (adc_ramp at four corners and 400 MS/s, and again in model_agreement), a comparator_offset sample about 1.8 minutes, comparator_timing 5.5 to 6.7 minutes a corner, comparator_zeroing about 4 minutes, an adc_model sample about 2.5 to 4 minutes, the encoder flow about 5 minutes, startup 1.5 minutes, and comparator_reset, encoder_bench and encoder_reset under half a minute each.
 
 ## Use
 
