@@ -8,7 +8,7 @@ source [file join $here adc_model_blocks.tcl]
 namespace eval agreement {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable deck [file join $root benches adc_ramp.sp]
-    variable testbench [file join $root model flash_adc_model_ramp_tb.sv]
+    variable testbench [file join $root model flash_adc_model_tb.sv]
     variable warmup 8
     variable count 128
 }
@@ -39,11 +39,11 @@ proc agreement::model_codes {directory blocks} {
         error "the block runs gave no sample_ns"
     }
     set settings [dict merge [model_run::corner_parameters] [model_run::parameters $blocks]]
-    dict unset settings OFFSET_SIGMA
+    dict set settings OFFSET_SIGMA 0.0
     dict set settings NOISE 0.0
     dict set settings APERTURE [expr {1e-9 * [dict get $blocks sample_ns]}]
-    dict set settings WARMUP $warmup
-    dict set settings COUNT $count
+    dict set settings RAMP_WARMUP $warmup
+    dict set settings RAMP_COUNT $count
     set folder [file join $directory model]
     file mkdir $folder
     set record [file join $folder model_ramp.txt]

@@ -1,4 +1,4 @@
-// Linearity and tone records of the converter model over its mismatch draws.
+// Records of the converter model: linearity and tone over its mismatch draws, or the transistor ramp.
 `timescale 1ps/1ps
 
 module flash_adc_model_tb #(
@@ -23,6 +23,10 @@ module flash_adc_model_tb #(
     parameter int  RAMP_STEPS = 16,           // ramp samples a nominal LSB
     parameter int  TONE_SAMPLES = 1024,
     parameter int  TONE_CYCLES = 479,         // odd, so the record is coherent
+    parameter int  RAMP_COUNT = 0,            // samples of the transistor ramp, 0 for the draws
+    parameter int  RAMP_WARMUP = 8,           // periods before the transistor ramp leaves its start
+    parameter real RAMP_SWING = 0.208,        // V, each line's transistor ramp about VCM
+    parameter real APERTURE = 0.0,            // s, from the CLK rise to the sampling instant
     parameter      RECORD = "model_codes.txt"
 );
 
@@ -59,6 +63,28 @@ module flash_adc_model_tb #(
         slope_n = -slope / 2.0;
     endtask
 
+    // TRANSISTOR RAMP
+    // The ramp of adc_ramp leaves -2 RAMP_SWING at the CLK rise of sample 0 and is read
+    // where the slices sample it.
+    localparam real Period = 1.0 / FCLK;
+    localparam real Slope = 4.0 * RAMP_SWING / ((RAMP_COUNT > 0 ? RAMP_COUNT : 1) * Period);   // V/s, differential
+
+    function automatic real elapsed(input int k);
+        return k * Period + APERTURE;
+    endfunction
+
+    function automatic real ramp(input int k);
+        if (elapsed(k) <= 0.0)
+            return -2.0 * RAMP_SWING;
+        if (elapsed(k) >= RAMP_COUNT * Period)
+            return 2.0 * RAMP_SWING;
+        return -2.0 * RAMP_SWING + Slope * elapsed(k);
+    endfunction
+
+    function automatic real ramp_slope(input int k);
+        return (elapsed(k) > 0.0 && elapsed(k) < RAMP_COUNT * Period) ? Slope : 0.0;
+    endfunction
+
     int channel;
     real value;
 
@@ -69,11 +95,21 @@ module flash_adc_model_tb #(
         repeat (2) @(posedge clk);
         rst_n = 1'b1;
 
-        for (int draw = 0; draw < DRAWS; draw++) begin
+        // The code of sample k is registered on the edge of sample k + 1.
+        if (RAMP_COUNT > 0) begin
+            seed = 1;
+            for (int k = -RAMP_WARMUP; k <= RAMP_COUNT; k++) begin
+                apply(ramp(k), ramp_slope(k));
+                @(posedge clk);
+                #1;
+                if (k > 0)
+                    $fwrite(channel, " %0d", code);
+            end
+            $fwrite(channel, "\n");
+        end else for (int draw = 0; draw < DRAWS; draw++) begin
             seed = FIRST_SEED + draw;
 
             // SLOW RAMP
-            // The code of sample k is registered on the edge of sample k + 1.
             $fwrite(channel, "ramp %0d %0d", seed, RAMP_STEPS);
             for (int k = -Warmup; k <= RampSamples; k++) begin
                 apply(-RampSpan + (k < 0 ? 0 : k) * Lsb / RAMP_STEPS, 0.0);
