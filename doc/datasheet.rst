@@ -141,17 +141,20 @@ Timing
        after the CLK rise of period n + 1
    * - Sampling instant
      - S1 and S2 open 0.64 ns after the CLK rise at tt, 0.98 ns at slow_cold,
-       0.96 ns at slow_hot and 0.44 ns at fast_cold (adc_model block runs)
+       0.96 ns at slow_hot and 0.44 ns at fast_cold (block runs of adc_model,
+       signoff sim on commit 0a9b40e, extracted slice)
    * - Comparison window
      - a decision counts if it reaches the latch 1.83 ns (tt) to 1.96 ns
-       (slow_cold) after PHI2XP rises; the 3 mV decision takes 1.70 ns at
-       slow_cold (comparator_timing)
+       (slow_cold) after PHI2XP rises (the same runs); the 3 mV decision takes
+       1.70 ns at slow_cold (comparator_timing, whole run on commit 598f19a,
+       extracted slice)
    * - Encoder inputs
      - thermometer bits arrive at most 1.7 ns and at least 0.5 ns after the CLK rise
        (the input delays of the encoder flow)
    * - Encoder slack
      - setup 0.309 ns, hold 0.591 ns, worst of the slow and fast Liberty corners
-       with a 5 % derate, routed with no violation (encoder_flow)
+       with a 5 % derate, routed with no violation (encoder_flow, signoff sim on
+       commit f5a3827, routed netlist)
 
 Real-number model
 -----------------
@@ -176,7 +179,8 @@ its source by a level-dependent amount that the comparator_timing row
 (track_spread) reads as a delay, but most of it is the static error that the
 bootstraps leave on the line at that level. The block run takes the same
 reading on a still input at the same level off, and what is left scales with
-the slope (64, 76 and 41 ps at 0.4, 0.6 and 0.8 V at tt). The static part is the
+the slope (64, 76 and 41 ps at 0.4, 0.6 and 0.8 V at tt, in a block run
+without mismatch on commit aac4c0b's decks, extracted slice). The static part is the
 gain loss, which the model takes from the edge errors.
 
 The block runs give these parameters (sample 1 of each corner, extracted
