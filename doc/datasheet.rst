@@ -108,7 +108,8 @@ are not met stand in signoff/pending with their reasons.
 Power
 -----
 
-Power at tt and 300 MS/s from the ramp of adc_ramp (the whole sign-off run on commit 598f19a for the transistor rows (its tt ramp data through the present post for the power) and signoff sim runs on commits 0a9b40e and b4c9532 for the model, model agreement and encoder rows). The encoder's part
+Power at tt and 300 MS/s, from the tt ramp of the whole sign-off run on commit
+598f19a (transistors, extracted slice) through the present post of adc_ramp. The encoder's part
 comes from OpenSTA on its netlist synthesized at the corner, with the activity of the
 same run's thermometer code.
 
