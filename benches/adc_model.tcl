@@ -48,9 +48,23 @@ proc adc_model::main {} {
     model_run::print $figures {dnl95_lsb inl95_lsb enob_bits dnl_worst_lsb inl_worst_lsb enob_lowest_bits}
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {adc_model::main} message]} {
-        puts stderr "adc_model: $message"
-        exit 1
+# ENDING
+# A failed simulation, reading or model run exits 1, so the sign-off counts the bench as
+# broken. A circuit that the block runs show failing (a slice deciding the wrong way or not at
+# all) is a result: the bench says so on its output, prints no model figure and exits 0, so
+# that the model rows fail as not measured. Returns the exit code.
+proc adc_model::finish {status message options} {
+    if {!$status} {
+        return 0
     }
+    if {[lrange [dict get $options -errorcode] 0 1] eq {MODEL_BLOCKS CIRCUIT}} {
+        puts "adc_model: the circuit fails in the block runs, so the model gets no parameters: $message"
+        return 0
+    }
+    puts stderr "adc_model: $message"
+    return 1
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [adc_model::finish [catch {adc_model::main} message options] $message $options]
 }

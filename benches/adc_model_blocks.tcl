@@ -264,6 +264,12 @@ proc model_blocks::first_crossing {waves name level edge from to what} {
     return [lindex $found 0]
 }
 
+# A slice that decides the wrong way or not at all is the circuit failing, not the simulation
+# or the reading, so its error carries the code MODEL_BLOCKS CIRCUIT for the bench to tell apart.
+proc model_blocks::circuit_failure {message} {
+    return -code error -errorcode {MODEL_BLOCKS CIRCUIT} $message
+}
+
 # The comparison phase starts when PHI2XP rises through VDDA/2.
 proc model_blocks::phase_start {waves plan cycle} {
     set start [timing::cycle_start $plan $cycle]
@@ -286,7 +292,7 @@ proc model_blocks::decision_reading {waves plan slice cycle} {
         }
     }
     if {$best eq ""} {
-        error "decision slice $slice does not decide in cycle $cycle"
+        circuit_failure "decision slice $slice does not decide in cycle $cycle"
     }
     return [list [expr {[lindex $best 0] - $start}] [lindex $best 1]]
 }
@@ -314,7 +320,7 @@ proc model_blocks::decision_points {readings} {
             error "a decision time of $seconds s"
         }
         if {abs($overdrive) >= $checked && ($overdrive > 0) != ($side eq "p")} {
-            error "the slice at [expr {1000 * $overdrive}] mV decided [string toupper out$side]"
+            circuit_failure "the slice at [expr {1000 * $overdrive}] mV decided [string toupper out$side]"
         }
         set size [format %.6g [expr {abs($overdrive)}]]
         set sign [expr {$overdrive > 0 ? "plus" : "minus"}]

@@ -150,8 +150,9 @@ Xwire9 vinn 0 cparasitic C=300f
 
 * SOLVER
 * Trapezoidal integration with reltol=1e-3 and steps up to 100 ps take a third of the CPU time
-* of gear at 1e-4. On 10 slices at tt the offset moved by 0.02 mV.
-.option method=trap reltol=1e-3
+* of gear at 1e-4. On 10 slices at tt the offset moved by 0.02 mV. KLU takes 30 % off again: on
+* the 40 slices at tt the mean offset moved by 0.005 mV and the sigma by 0.001 mV.
+.option method=trap reltol=1e-3 klu
 
 * READING
 * Y-X of every slice is read in cycles 2 and 3, 150 ps after PHI7B has fallen through VDDA/2

@@ -53,9 +53,14 @@ XADC VINP VINN VREFP VREFN CLK RST_N D5 D4 D3 D2 D1 D0 VDDA 0 VDDD 0 flash_adc
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vvdda) i(vvddd) i(vvrefp) i(vvrefn)
 
 .control
-* The bridges would lower trtol to 1 for the whole circuit. Keep the default of 7,
-* so that the transistors get the same step control as in the block benches.
-set xtrtol=7
+* The bridges would lower trtol to 1 for the whole circuit. xtrtol sets it to 14, twice the
+* default of the block benches, which took a quarter of the Newton iterations off over the
+* first 16 periods at tt. On the whole ramp at tt (extracted slice) every code matched a run
+* at 7 but one sample at the threshold of slice 58 (58 against 57), with the same missing
+* codes, steps and bubbles, and the supply power rose by 0.7 % (19.31 against 19.17 mW).
+* trtol at 28, or 14 with reltol at 2e-3, changed thermometer bits and the power by 3 %
+* within the first 16 periods.
+set xtrtol=14
 
 * One output row just before each rising clock edge, 1/8 period ahead of it.
 let first_row = 1.375*clock_period

@@ -68,7 +68,14 @@ Xwire9 vinn 0 cparasitic C=300f
 * point, where the booster has not lifted PHI1X yet. alpha is the change of the gate difference over that of P-Q from just
 * before PHI1 falls again to 250 ps after PHI2 rises again, differenced between inputs
 * of +20 and -20 mV.
-.csparam vdd={vdd}
+* Each run sets the two input sources by alter, which keeps the netlist and its mismatch
+* draw; alterparam would expand the whole netlist again before every run.
+.csparam vdd={vdd} vcm={vcm} previous={previous}
+
+* SOLVER
+* Trapezoidal integration at reltol 1e-3 with KLU, as in adc_ramp. On seed 21 at slow_cold
+* it found the same offset as gear at reltol 1e-4 in 2.3 times fewer CPU seconds.
+.option reltol=1e-3 klu method=trap
 
 .control
 set noaskquit
@@ -85,8 +92,12 @@ let hi = 0.010
 let step = 0
 while step < 8
   let mid = (lo + hi) / 2
-  alterparam vdiff = $&mid
-  reset
+  let before_p = vcm + previous / 2
+  let before_n = vcm - previous / 2
+  let after_p = vcm + mid / 2
+  let after_n = vcm - mid / 2
+  alter vinp pwl = [ 0 $&before_p 2.5n $&before_p 2.55n $&after_p ]
+  alter vinn pwl = [ 0 $&before_n 2.5n $&before_n 2.55n $&after_n ]
   tran 20p 5.5n
   let lead = v(xslice.y) - v(xslice.x)
   meas tran decision find lead at=5.45n
@@ -99,8 +110,10 @@ while step < 8
 end
 let offset_mv = 1000 * (lo + hi) / 2
 
-alterparam vdiff = 0.02
-reset
+let after_p = vcm + 0.02 / 2
+let after_n = vcm - 0.02 / 2
+alter vinp pwl = [ 0 $&before_p 2.5n $&before_p 2.55n $&after_p ]
+alter vinn pwl = [ 0 $&before_n 2.5n $&before_n 2.55n $&after_n ]
 tran 20p 4.7n
 let gate = v(xslice.g1) - v(xslice.g2)
 let plate = v(xslice.p) - v(xslice.q)
@@ -115,8 +128,10 @@ meas tran plate_up find plate at=$&probe
 let stored = gate_held
 let gate_rise = gate_up - gate_held
 let plate_rise = plate_up - plate_held
-alterparam vdiff = -0.02
-reset
+let after_p = vcm + -0.02 / 2
+let after_n = vcm - -0.02 / 2
+alter vinp pwl = [ 0 $&before_p 2.5n $&before_p 2.55n $&after_p ]
+alter vinn pwl = [ 0 $&before_n 2.5n $&before_n 2.55n $&after_n ]
 tran 20p 4.7n
 let gate = v(xslice.g1) - v(xslice.g2)
 let plate = v(xslice.p) - v(xslice.q)

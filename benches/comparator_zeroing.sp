@@ -64,14 +64,22 @@ Xwire9 vinn 0 cparasitic C=300f
 * With zeroing held off the same shift would appear at the input as 5 mV / alpha, and
 * reduction is that over residual_mv, about 1 + Ad, with Ad printed by comparator_reset and
 * alpha measured as in comparator_offset. The first autozero starts from the operating point,
-* where the booster has not lifted PHI1X yet, so only the second one counts.
+* where the booster has not lifted PHI1X yet, so only the second one counts. Each run sets the
+* input sources and the shift by alter, which keeps the netlist; alterparam would expand it
+* again before every run. The alpha runs take the shift off again.
 * Extraction splits M1 into fingers with new names, so this deck is run by
 * comparator_zeroing.tcl, which finds the fingers in the netlist and writes each alter
 * line below once for every finger, in place of the M1 placeholder.
-.csparam vdd={vdd}
+.csparam vdd={vdd} vcm={vcm} previous={previous}
+
+* SOLVER
+* Trapezoidal integration at reltol 1e-3 with KLU, as in adc_ramp and comparator_offset.
+.option reltol=1e-3 klu method=trap
 
 .control
 set noaskquit
+let before_p = vcm + previous / 2
+let before_n = vcm - previous / 2
 let gate_rise = 0
 let plate_rise = 0
 let alpha = 0
@@ -88,9 +96,10 @@ while case < 2
   let step = 0
   while step < 9
     let mid = (lo + hi) / 2
-    alterparam vdiff = $&mid
-    reset
-    alter @n.xslice.{M1}.nsg13_lv_nmos[delvto] = $&delta
+    let after_p = vcm + mid / 2
+    let after_n = vcm - mid / 2
+    alter vinp pwl = [ 0 $&before_p 2.5n $&before_p 2.55n $&after_p ]
+    alter vinn pwl = [ 0 $&before_n 2.5n $&before_n 2.55n $&after_n ]
     tran 20p 5.5n
     let lead = v(xslice.y) - v(xslice.x)
     meas tran decision find lead at=5.45n
@@ -108,8 +117,12 @@ while case < 2
   let case = case + 1
 end
 
-alterparam vdiff = 0.02
-reset
+let delta = 0
+alter @n.xslice.{M1}.nsg13_lv_nmos[delvto] = $&delta
+let after_p = vcm + 0.01
+let after_n = vcm - 0.01
+alter vinp pwl = [ 0 $&before_p 2.5n $&before_p 2.55n $&after_p ]
+alter vinn pwl = [ 0 $&before_n 2.5n $&before_n 2.55n $&after_n ]
 tran 20p 4.7n
 let gate = v(xslice.g1) - v(xslice.g2)
 let plate = v(xslice.p) - v(xslice.q)
@@ -123,8 +136,10 @@ meas tran plate_held find plate at=$&held
 meas tran plate_up find plate at=$&probe
 let gate_rise = gate_up - gate_held
 let plate_rise = plate_up - plate_held
-alterparam vdiff = -0.02
-reset
+let after_p = vcm - 0.01
+let after_n = vcm + 0.01
+alter vinp pwl = [ 0 $&before_p 2.5n $&before_p 2.55n $&after_p ]
+alter vinn pwl = [ 0 $&before_n 2.5n $&before_n 2.55n $&after_n ]
 tran 20p 4.7n
 let gate = v(xslice.g1) - v(xslice.g2)
 let plate = v(xslice.p) - v(xslice.q)

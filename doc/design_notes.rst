@@ -124,6 +124,27 @@ Full-converter transient far over its CPU budget
    ``reltol=1e-3`` for its own transient and runs in about 70 CPU minutes at tt,
    so it has ``minutes = 100``.
 
+   With the slice simulated from its extraction the ramp still took about 57
+   CPU minutes, against 20 in the revised plan. The extraction gives 44 PSP
+   devices a slice against 28 in the schematic (each finger of M1 to M5 is a
+   device, and four dummies sit on the rails), so with the latches, buffers and
+   clock generator the run holds about 3,650 PSP devices, at about 12 µs each a
+   Newton iteration. Over 12.5 periods at tt, 90 % of the transient's CPU time
+   went to loading the devices, with 108 accepted time points a period spread
+   over both halves of the clock and one point in five rejected by the
+   truncation error; a higher iteration limit (itl4 at 30) changed nothing, and
+   abstol at 1e-10 with vntol at 1e-5 took 2 % off.
+   On the first 16 periods, xtrtol at 14 or reltol at 2e-3 took a quarter of the
+   iterations off with every thermometer bit equal; both together, or xtrtol at
+   28, changed bits and raised the power by 3 %. adc_ramp now runs at xtrtol 14.
+   On the whole ramp at tt the codes matched the run at 7 but for one sample at
+   the threshold of slice 58, and the supply power rose by 0.7 %. That leaves
+   the ramp at about 43 CPU minutes, twice its budget, and six such ramps alone
+   (four corners, 400 MS/s and the model agreement) exceed the 240 CPU minutes
+   of the whole run, so CI cannot finish inside 120 minutes on 2 cores with the
+   array at transistor level. Fewer devices would need the fingers of M1 to M5
+   as one device each in the extraction, or dummies that are not devices.
+
 Thermometer port of the co-simulation
    The Icarus shim of d_cosim carries at most 32 bits a port, so one 65-bit input
    vector arrived garbled. The wrapper takes the control pair and the thermometer
@@ -406,6 +427,30 @@ Memory at the slow corners
    A faster loop needs more gm in M1 and M2 at the slow corners, which runs
    into the same bias spread as decision_time.
 
+Run time of the block benches
+-----------------------------
+
+comparator_offset over its CPU budget
+   A mismatch sample took about 2 CPU minutes (124 s at slow_cold), 165 CPU
+   minutes for the 80 samples. Each of its ten transients started with
+   ``alterparam`` and ``reset``, which expand the whole netlist again (1.2 s a
+   run), and ran gear at reltol 1e-4. The deck now sets the two input sources by
+   ``alter`` and runs trapezoidal integration at reltol 1e-3 with KLU, as
+   adc_ramp does: 53 s on the same sample. On seeds 1 to 3 at slow_cold and
+   slow_hot the offset was the same to the last bisection step, alpha moved by
+   less than 0.01 %, and offset_open_mv by up to 1.3 %. comparator_zeroing got
+   the same change (about 4 to 1.7 minutes a corner); its reduction stayed at
+   12.06, 14.01 and 13.47 at tt, slow_hot and fast_cold, and at slow_cold the
+   residual moved by one bisection step (39 µV), from 8.30 to 7.98.
+
+comparator_timing over its CPU budget
+   comparator_timing takes 5.5 to 6.7 CPU minutes a corner, against 3. With
+   trapezoidal integration at reltol 1e-3 the slow_cold run stopped with
+   'timestep too small' on CLK. Gear at reltol 1e-3 with KLU took 2.8 minutes but
+   moved the memory at slow_cold from 2.29 to 2.04 mV, more than the row's
+   resolution allows, so the bench keeps gear at reltol 1e-4 and stays over its
+   budget.
+
 Model and its block runs
 ------------------------
 
@@ -438,6 +483,16 @@ Planted circuit fault of the model
    autozero, and at slow_cold the slice with 100 mV of overdrive no longer
    decides, so adc_model gets no figure at either corner.
 
+Circuit failure reported as a bench failure
+   With the CB1 fault, every adc_model run exited 1 (at tt and fast_cold the
+   decision slice at -10 mV decided OUTP, at slow_cold and slow_hot a decision
+   slice did not decide in cycle 6). The sign-off counts a command that exits 1
+   as a broken bench, not as a missed row, so the fault could not count as
+   caught. The block runs now mark a slice that decides the wrong way or not at
+   all as the circuit failing; adc_model then says so on its output, prints no
+   model figure and exits 0, and the model rows fail as not measured. A failed
+   simulation, reading or model build still exits 1.
+
 Double bubbles that a three-input majority keeps
    For codes 2 to 61, flipping T(c-1) and T(c+2) at once leaves a bubble after
    the majority, and the encoder gives c - 1 or c + 1. No three-input majority
@@ -456,7 +511,29 @@ Model against the transistor ramp
    - with those and the bisection's mean offset (-0.74 mV): 5 samples;
    - with the block run's edges and no mean offset: 20 samples.
 
-   A fix is an edge threshold that includes the comparator's own decision,
-   for example extrapolated from the regenerating X - Y at two inputs as the
-   offset deck does, within the CPU budget of adc_model. It is not built yet,
-   and model_agreement_samples stays open.
+   Two attempts at an edge threshold that includes the comparator's own
+   decision were run apart from the benches, on the timing deck of the
+   model_agreement block runs at tt (cycles 1 to 3 only), with the model then
+   run on the stored transistor codes:
+
+   - Attempt 1: two more runs with the input 5 mV either side of the plate
+     estimate, and Y - X interpolated to zero 150 ps after PHI7B falls, as the
+     offset deck reads offsets: 49.25 and -50.22 mV, and 9 samples differ. The
+     interpolated edge moves from 54.2 to 48.9 mV as the read moves from 0 to
+     200 ps after PHI7B, so an early read does not foretell the decision.
+   - Attempt 2: copies of slices 63 and 1 fed from buffered copies of the input
+     lines, clock lines, bias and taps, with thresholds shifted in 1 mV steps,
+     decide in one run. With the input at the nominal thresholds they put the
+     edges near 44 mV, because the line's error depends on its own level. With
+     the input at the plate estimates they flip between 48.4 and 49.4 mV and
+     between -50.1 and -49.1 mV; their decision levels put the edges at 48.7
+     and -49.7 mV, and 6 samples differ (5 at the middles of the brackets).
+     The run of cycles 1 to 3 with the 16 copies took 48 CPU seconds at tt,
+     against 23 s without them and 62 s for the whole timing deck.
+
+   The figure moves by about six samples for each millivolt of edge error.
+   comparator_timing's bisection (48.0 and -49.2 mV, gear at reltol 1e-4)
+   gives 3; the model's own timing deck, at trap and reltol 1e-3 with the other
+   slices lumped, puts the decision edges about 0.6 mV further out. Neither
+   attempt is built into the block runs, and model_agreement_samples stays
+   open.

@@ -238,6 +238,16 @@ test decision-3 {a large overdrive decided the wrong way fails} -body {
     model_blocks::decision_points [lreplace $readings end end [lreplace [lindex $readings end] 2 2 p]]
 } -returnCodes error -result {the slice at -100.0 mV decided OUTP}
 
+test decision-3b {the wrong-way decision is reported as the circuit failing} -body {
+    catch {model_blocks::decision_points [lreplace $readings end end [lreplace [lindex $readings end] 2 2 p]]} message options
+    dict get $options -errorcode
+} -result {MODEL_BLOCKS CIRCUIT}
+
+test decision-3c {a garbled reading is no circuit failure} -body {
+    catch {model_blocks::decision_points [lreplace $readings 0 0 {0.3e-3 1.2e-9x p}]} message options
+    expr {[lrange [dict get $options -errorcode] 0 1] eq {MODEL_BLOCKS CIRCUIT}}
+} -result 0
+
 test decision-4 {a small overdrive may decide either way} -body {
     llength [model_blocks::decision_points [lreplace $readings 1 1 [lreplace [lindex $readings 1] 2 2 p]]]
 } -result 5
@@ -274,6 +284,18 @@ test reading-2 {a slice that does not decide fails} -body {
     set waves [waves [dict merge [phases] {outpd1 {{0 0}} outnd1 {{0 0}}}]]
     model_blocks::decision_reading $waves $plan 1 1
 } -returnCodes error -result {decision slice 1 does not decide in cycle 1}
+
+test reading-3 {a slice that does not decide is reported as the circuit failing} -body {
+    set waves [waves [dict merge [phases] {outpd1 {{0 0}} outnd1 {{0 0}}}]]
+    catch {model_blocks::decision_reading $waves $plan 1 1} message options
+    dict get $options -errorcode
+} -result {MODEL_BLOCKS CIRCUIT}
+
+test reading-4 {a missing output waveform is no circuit failure} -body {
+    set waves [waves [phases]]
+    catch {model_blocks::decision_reading $waves $plan 1 1} message options
+    list [expr {[lrange [dict get $options -errorcode] 0 1] eq {MODEL_BLOCKS CIRCUIT}}] [expr {$message ne ""}]
+} -result {0 1}
 
 # WINDOW
 # In cycle 1 output oa reaches 1.08 V at 2000 ps and is pulled back through 0.6 V at 2900 ps,
