@@ -138,7 +138,10 @@ Full-converter transient far over its CPU budget
    iterations off with every thermometer bit equal; both together, or xtrtol at
    28, changed bits and raised the power by 3 %. adc_ramp now runs at xtrtol 14.
    On the whole ramp at tt the codes matched the run at 7 but for one sample at
-   the threshold of slice 58, and the supply power rose by 0.7 %. That leaves
+   the threshold of slice 58, and the supply power rose by 0.7 %. At slow_cold
+   the one bubble of the last run at 7 (a slice at its threshold read late) did
+   not come back at 14, so ramp_bubbles is met at every corner in a run that a
+   solver tolerance can tip. That leaves
    the ramp at about 43 CPU minutes, twice its budget, and six such ramps alone
    (four corners, 400 MS/s and the model agreement) exceed the 240 CPU minutes
    of the whole run, so CI cannot finish inside 120 minutes on 2 cores with the
