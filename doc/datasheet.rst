@@ -97,7 +97,7 @@ Operating conditions
 Results
 -------
 
-Every row of the specification at every corner where it runs, from the whole sign-off run on commit 598f19a for the transistor rows (its tt ramp data through the present post for the power) and signoff sim runs on commits 0a9b40e and b4c9532 for the model, model agreement and encoder rows.
+Every row of the specification at every corner where it runs, from the whole sign-off run on commit 905a16b.
 Each cell gives the figure and, in brackets, its margin to the limit (negative
 where the row is missed). The transistor rows simulate the extracted slice
 (capacitance only) with the other cells from their schematics. The rows that
@@ -108,8 +108,7 @@ are not met stand in signoff/pending with their reasons.
 Power
 -----
 
-Power at tt and 300 MS/s, from the tt ramp of the whole sign-off run on commit
-598f19a (transistors, extracted slice) through the present post of adc_ramp. The encoder's part
+Power at tt and 300 MS/s from the ramp of adc_ramp (the whole sign-off run on commit 905a16b). The encoder's part
 comes from OpenSTA on its netlist synthesized at the corner, with the activity of the
 same run's thermometer code.
 
@@ -119,15 +118,15 @@ same run's thermometer code.
    * - Part
      - Power (mW)
    * - VDDA (string, comparators, latches, clock generator)
-     - 18.8746
+     - 19.0139
    * - References VREFP and VREFN
-     - 0.2952
+     - 0.2958
    * - VDDD input buffers of the encoder
      - 0.0025
    * - Encoder (OpenSTA)
      - 0.1147
    * - Total (row at 20 mW)
-     - 19.2871
+     - 19.4270
 
 Timing
 ------
@@ -143,19 +142,19 @@ Timing
    * - Sampling instant
      - S1 and S2 open 0.64 ns after the CLK rise at tt, 0.98 ns at slow_cold,
        0.96 ns at slow_hot and 0.44 ns at fast_cold (block runs of adc_model,
-       signoff sim on commit 0a9b40e, extracted slice)
+       whole sign-off run on commit 905a16b, extracted slice)
    * - Comparison window
      - a decision counts if it reaches the latch 1.83 ns (tt) to 1.96 ns
        (slow_cold) after PHI2XP rises (the same runs); the 3 mV decision takes
-       1.70 ns at slow_cold (comparator_timing, whole run on commit 598f19a,
+       1.70 ns at slow_cold (comparator_timing, the same run,
        extracted slice)
    * - Encoder inputs
      - thermometer bits arrive at most 1.7 ns and at least 0.5 ns after the CLK rise
        (the input delays of the encoder flow)
    * - Encoder slack
      - setup 0.309 ns, hold 0.591 ns, worst of the slow and fast Liberty corners
-       with a 5 % derate, routed with no violation (encoder_flow, signoff sim on
-       commit f5a3827, routed netlist)
+       with a 5 % derate, routed with no violation (encoder_flow, the same run,
+       routed netlist)
 
 Real-number model
 -----------------
@@ -185,8 +184,7 @@ without mismatch on commit aac4c0b's decks, extracted slice). The static part is
 gain loss, which the model takes from the edge errors.
 
 The block runs give these parameters (sample 1 of each corner, extracted
-slice, ``signoff sim signoff/flash_adc.toml adc_model`` on commit 0a9b40e,
-whose figures the whole run repeats):
+slice, whole sign-off run on commit 905a16b):
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +195,8 @@ whose figures the whole run repeats):
      - slow_hot
      - fast_cold
    * - Residual offset, mean and sigma of 40 slices (mV)
-     - -1.73, 1.49
-     - -1.98, 2.00
+     - -1.72, 1.49
+     - -1.97, 1.97
      - -2.05, 1.52
      - -2.34, 1.88
    * - Input-referred noise, estimate from .noise (mV rms)
@@ -207,7 +205,7 @@ whose figures the whole run repeats):
      - 0.93
      - 0.95
    * - Decision time at 1 mV and its time constant (ns)
-     - 1.25, 0.11
+     - 1.26, 0.11
      - 1.91, 0.15
      - 1.83, 0.14
      - 0.86, 0.07
@@ -217,27 +215,27 @@ whose figures the whole run repeats):
      - 1.94
      - 1.77
    * - Dynamic track delay at 0.4, 0.6, 0.8 V (ps)
-     - 62, 73, 19
+     - 62, 74, 19
      - 96, 140, 18
      - 91, 139, 31
      - 15, 21, -15
    * - Memory of a 0.37 to 0.42 V step (mV)
      - 0.55
-     - 1.97
+     - 1.96
      - 1.39
      - 0.18
    * - Threshold error of slices 1 and 63 (mV)
      - -55.9, +53.8
      - -44.6, +43.0
-     - -46.7, +40.9
+     - -46.7, +40.8
      - -77.9, +76.8
    * - DNL and INL held by 95 % of 200 draws (LSB)
      - 0.54, 0.47
-     - 0.72, 0.67
+     - 0.70, 0.65
      - 0.55, 0.52
      - 0.64, 0.57
    * - ENOB held by 95 % of 200 draws (bits)
-     - 5.53
+     - 5.52
      - 5.04
      - 5.14
      - 5.47

@@ -142,7 +142,8 @@ Full-converter transient far over its CPU budget
    the one bubble of the last run at 7 (a slice at its threshold read late) did
    not come back at 14, so ramp_bubbles is met at every corner in a run that a
    solver tolerance can tip. That leaves
-   the ramp at about 43 CPU minutes, twice its budget, and six such ramps alone
+   the ramp at 40 to 45 CPU minutes (whole run on commit 905a16b), twice its
+   budget, and six such ramps alone
    (four corners, 400 MS/s and the model agreement) exceed the 240 CPU minutes
    of the whole run, so CI cannot finish inside 120 minutes on 2 cores with the
    array at transistor level. Fewer devices would need the fingers of M1 to M5
@@ -434,17 +435,19 @@ Run time of the block benches
 -----------------------------
 
 comparator_offset over its CPU budget
-   A mismatch sample took about 2 CPU minutes (124 s at slow_cold), 165 CPU
-   minutes for the 80 samples. Each of its ten transients started with
+   A mismatch sample took about 1.8 CPU minutes (124 s for one slow_cold
+   sample run alone), about 145 CPU minutes for the 80 samples. Each of its ten transients started with
    ``alterparam`` and ``reset``, which expand the whole netlist again (1.2 s a
    run), and ran gear at reltol 1e-4. The deck now sets the two input sources by
    ``alter`` and runs trapezoidal integration at reltol 1e-3 with KLU, as
-   adc_ramp does: 53 s on the same sample. On seeds 1 to 3 at slow_cold and
+   adc_ramp does: 53 s on the same sample, and 0.5 to 1.0 minute a sample (55
+   for the 80) in the whole run on commit 905a16b. On seeds 1 to 3 at slow_cold and
    slow_hot the offset was the same to the last bisection step, alpha moved by
    less than 0.01 %, and offset_open_mv by up to 1.3 %. comparator_zeroing got
-   the same change (about 4 to 1.7 minutes a corner); its reduction stayed at
+   the same change (from about 4 to 1.0 to 1.3 minutes a corner); its reduction stayed at
    12.06, 14.01 and 13.47 at tt, slow_hot and fast_cold, and at slow_cold the
-   residual moved by one bisection step (39 µV), from 8.30 to 7.98.
+   residual moved by one bisection step (39 µV), which took the reduction from
+   8.30 to 7.98.
 
 comparator_timing over its CPU budget
    comparator_timing takes 5.5 to 6.7 CPU minutes a corner, against 3. With
@@ -503,7 +506,8 @@ Double bubbles that a three-input majority keeps
    pairs that the majority removes and reports any draw it had to replace.
 
 Model against the transistor ramp
-   model_agreement at tt found 17 of 128 samples one code apart. The model's
+   model_agreement at tt found 17 of 128 samples one code apart (18 once the
+   ramp ran at xtrtol 14, which moved one transistor code). The model's
    code is one lower above mid-scale and one higher below it, so its gain loss
    is too large in the interior. The block run's one-run edge estimate (the
    plate difference when S1 and S2 open) reads -51.1 and +52.4 mV for slices
@@ -517,7 +521,7 @@ Model against the transistor ramp
    Two attempts at an edge threshold that includes the comparator's own
    decision were run apart from the benches, on the timing deck of the
    model_agreement block runs at tt (cycles 1 to 3 only), with the model then
-   run on the stored transistor codes:
+   run on the stored transistor codes of the ramp at xtrtol 7:
 
    - Attempt 1: two more runs with the input 5 mV either side of the plate
      estimate, and Y - X interpolated to zero 150 ps after PHI7B falls, as the
