@@ -450,7 +450,8 @@ comparator_offset over its CPU budget
    8.30 to 7.98.
 
 comparator_timing over its CPU budget
-   comparator_timing takes 5.5 to 6.7 CPU minutes a corner, against 3. With
+   comparator_timing takes 5.7 to 7.0 CPU minutes a corner (whole run on
+   commit 905a16b), against 3. With
    trapezoidal integration at reltol 1e-3 the slow_cold run stopped with
    'timestep too small' on CLK. Gear at reltol 1e-3 with KLU took 2.8 minutes but
    moved the memory at slow_cold from 2.29 to 2.04 mV, more than the row's
