@@ -382,20 +382,27 @@ proc timing::slice_events {waves table cells deck instance start} {
         }
         lassign [dict get $devices $instance.[lindex $names 0]] path kind drain gate source
         set switch [list [list nmos [dict get $keys $name] $gate $drain $source]]
-        set kind [expr {$name in {s1 s2} ? "close" : "open"}]
-        dict set events $name [event $waves $table $switch $kind $from $to "$name of $instance"]
+        if {$name in {s1 s2}} {
+            dict set events $name [event $waves $table $switch close $from $to "$name of $instance"]
+            dict set events ${name}_open [event $waves $table $switch open $from $to "$name of $instance"]
+        } else {
+            dict set events $name [event $waves $table $switch open $from $to "$name of $instance"]
+        }
     }
     return $events
 }
 
+# S1 and S2 must close after the last of S3 to S6 opens, and S7 must open after the
+# later of S1 and S2 opens.
 proc timing::gaps {events} {
     set opened [tcl::mathfunc::max {*}[lmap name {s3 s4 s5 s6} {dict get $events $name}]]
-    set first [expr {min([dict get $events s1], [dict get $events s2])}]
-    set last [expr {max([dict get $events s1], [dict get $events s2])}]
+    set first_close [expr {min([dict get $events s1], [dict get $events s2])}]
+    set last_close [expr {max([dict get $events s1], [dict get $events s2])}]
+    set last_open [expr {max([dict get $events s1_open], [dict get $events s2_open])}]
     return [dict create \
-        gap_open_close_ps [expr {($first - $opened) * 1e12}] \
-        gap_close_s7_ps [expr {([dict get $events s7] - $last) * 1e12}] \
-        gap_close_s8_ps [expr {([dict get $events s8] - $last) * 1e12}] \
+        gap_open_close_ps [expr {($first_close - $opened) * 1e12}] \
+        gap_open_s7_ps [expr {([dict get $events s7] - $last_open) * 1e12}] \
+        gap_close_s8_ps [expr {([dict get $events s8] - $last_close) * 1e12}] \
         gap_s8_s7_ps [expr {([dict get $events s7] - [dict get $events s8]) * 1e12}]]
 }
 
@@ -410,7 +417,7 @@ proc timing::order_figures {waves table cells deck plan} {
             }
         }
     }
-    dict set worst order_margin_ps [expr {min([dict get $worst gap_open_close_ps], [dict get $worst gap_close_s7_ps])}]
+    dict set worst order_margin_ps [expr {min([dict get $worst gap_open_close_ps], [dict get $worst gap_open_s7_ps])}]
     return $worst
 }
 

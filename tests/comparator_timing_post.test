@@ -7,10 +7,11 @@ set scratch [makeDirectory comparator_timing_post]
 
 # SYNTHETIC RUN
 # Cycles 1 to 4 start at 2, 4, 6 and 8 ns and cycle 5 at 10 ns. Every node sits at 0.6 V
-# and X, Y at 0.55 V, and every threshold is 0.3 V. PHI1X falls from 1.8 V and PHI2XP,
-# PHI2XN rise to 1.8 V with 120 ps edges, PHI8B pulses high from 0.3 to 0.62 ns and PHI7B
-# falls at 0.7 ns. S3, S4 open at 160 ps, S5, S6 at 163.3 ps, S1, S2 close at 360 ps,
-# S8 opens at 535 ps and S7 at 735 ps after the cycle start.
+# and X, Y at 0.55 V, and every threshold is 0.3 V. PHI1X falls from 1.8 V, PHI2XP and
+# PHI2XN pulse to 1.8 V from 0.3 to 0.72 ns and PHI8B to 1.2 V from 0.3 to 0.62 ns, and
+# PHI7B falls at 0.7 ns, all with 120 ps edges. S3, S4 open at 160 ps, S5, S6 at 163.3 ps,
+# S1, S2 close at 360 ps, S8 opens at 535 ps, S1, S2 open at 660 ps and S7 at 735 ps after
+# the cycle start.
 
 # times in ns relative to the cycle start, values in V
 proc edges {relative points} {
@@ -32,12 +33,16 @@ proc edges {relative points} {
 
 # Each cycle runs from 1 ns before its start to 1 ns after, so the lines step back at the
 # boundary, after every event.
-proc phases {shift s7} {
-    dict create \
+proc phases {shift s7 fall} {
+    set lines [dict create \
         phi1x {-1 1.8 0.1 1.8 0.22 0} \
-        phi2xp [list -1 0 [expr {0.3 + $shift}] 0 [expr {0.42 + $shift}] 1.8] \
         phi8b {-1 0 0.3 0 0.42 1.2 0.5 1.2 0.62 0} \
-        phi7b [list -1 1.2 [expr {0.7 + $s7}] 1.2 [expr {0.82 + $s7}] 0]
+        phi7b [list -1 1.2 [expr {0.7 + $s7}] 1.2 [expr {0.82 + $s7}] 0]]
+    foreach line {phi2xp phi2xn} delay $fall {
+        dict set lines $line [list -1 0 [expr {0.3 + $shift}] 0 [expr {0.42 + $shift}] 1.8 \
+            [expr {0.6 + $delay}] 1.8 [expr {0.72 + $delay}] 0]
+    }
+    return $lines
 }
 
 # Narrow triangle of 20 ps base
@@ -49,12 +54,13 @@ proc spike {time center height} {
     return [expr {$height * (1 - $distance / 10e-12)}]
 }
 
-# options: shift {CYCLE NS} moves the PHI2XP rise of one cycle, level {SLICE V} sets X and
+# options: shift {CYCLE NS} moves the PHI2XP and PHI2XN rise of one cycle, fall {NS NS}
+# moves the PHI2XP and the PHI2XN fall, level {SLICE V} sets X and
 # Y of one slice, s7 NS moves the PHI7B fall, memory {NODE MV ...} offsets nodes at the
 # cycle 2 and cycle 4 starts, track {DELAY04 DELAY08 DELAY06} sets the plate delays in ps,
 # spike {NODE NS V ...} adds spikes, drop NODE leaves a node out and garble 1 spoils a value
 proc write_run {directory args} {
-    array set option {shift {} level {} s7 0 memory {} track {10 30 20} spike {} drop {} garble 0}
+    array set option {shift {} fall {0 0} level {} s7 0 memory {} track {10 30 20} spike {} drop {} garble 0}
     array set option $args
     set names {time clk phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vinp vinn vbn vdda vddclock
         tap1 tap32 tap63 outp1 outn1 outp63 outn63 xclock.ckb xclock.boot
@@ -82,13 +88,12 @@ proc write_run {directory args} {
         if {[llength $option(shift)] && [lindex $option(shift) 0] == $cycle} {
             set shift [lindex $option(shift) 1]
         }
-        set wave [phases $shift $option(s7)]
+        set wave [phases $shift $option(s7) $option(fall)]
         set row {}
         foreach name $names {
             switch -glob -- $name {
                 time { set value $time }
-                phi1x - phi2xp - phi7b - phi8b { set value [edges $relative [dict get $wave $name]] }
-                phi2xn { set value [edges $relative [dict get $wave phi2xp]] }
+                phi1x - phi2xp - phi2xn - phi7b - phi8b { set value [edges $relative [dict get $wave $name]] }
                 phi1b { set value [expr {1.2 - [edges $relative [dict get $wave phi1x]] / 1.5}] }
                 phi2b { set value [expr {1.2 - [edges $relative [dict get $wave phi2xp]] / 1.5}] }
                 clk - vdda - vddclock { set value 1.2 }
@@ -283,7 +288,7 @@ set nominal [figures]
 # KNOWN ANSWERS
 test gaps-1 {gaps of the nominal run} -body {
     list [near $nominal gap_open_close_ps 196.7] [near $nominal gap_close_s8_ps 175] \
-        [near $nominal gap_close_s7_ps 375] [near $nominal gap_s8_s7_ps 200] [near $nominal order_margin_ps 196.7]
+        [near $nominal gap_open_s7_ps 75] [near $nominal gap_s8_s7_ps 200] [near $nominal order_margin_ps 75]
 } -result {ok ok ok ok ok}
 
 test threshold-1 {threshold interpolates between levels and holds beyond them} -body {
@@ -309,14 +314,28 @@ test track-1 {track delays and their spread} -body {
 # WRONG ORDER
 test order-1 {S7 opening before S1 and S2 close gives a negative margin} -body {
     set late [figures run {s7 -0.5}]
-    list [near $late gap_close_s7_ps -125] [near $late order_margin_ps -125]
+    list [near $late gap_open_s7_ps -425] [near $late order_margin_ps -425]
 } -result {ok ok}
 
 # PHI2B falls through X + 0.3 V as PHI2XP passes 0.525 V, 335 ps after the cycle start
 test order-2 {S7 wired to PHI2B opens as S1 and S2 close, and the margin is negative} -body {
     set wired [figures cells {s7 PHI2B}]
-    list [near $wired gap_close_s7_ps -25] [near $wired order_margin_ps -25]
+    list [near $wired gap_open_s7_ps -325] [near $wired order_margin_ps -325]
 } -result {ok ok}
+
+# S7 opens at 635 ps, 275 ps after S1 and S2 close and 25 ps before they open.
+test order-4 {S7 opening after S1 and S2 close but before they open gives a negative margin} -body {
+    set between [figures run {s7 -0.1}]
+    list [near $between gap_open_s7_ps -25] [near $between order_margin_ps -25]
+} -result {ok ok}
+
+test order-5 {S7 is held against the later of S1 and S2 opening, either switch} -body {
+    set s1_late [figures run {fall {0.04 0}}]
+    set s2_late [figures run {fall {0 0.04}}]
+    set s2_early [figures run {fall {0 -0.04}}]
+    list [near $s1_late gap_open_s7_ps 35] [near $s2_late gap_open_s7_ps 35] \
+        [near $s2_early gap_open_s7_ps 75] [near $s2_late order_margin_ps 35]
+} -result {ok ok ok ok}
 
 test order-3 {PHI2XP rising before S3 to S6 open gives a negative margin} -body {
     set early [figures run {shift {3 -0.3}}]
@@ -335,7 +354,7 @@ test worst-2 {the worst slice wins, either slice} -body {
     set first [figures run {level {1 0.65}}]
     set last [figures run {level {63 0.65}}]
     set better [figures run {level {63 0.45}}]
-    list [near $first gap_close_s7_ps 365] [near $last gap_close_s7_ps 365] [near $better gap_close_s7_ps 375]
+    list [near $first gap_open_s7_ps 65] [near $last gap_open_s7_ps 65] [near $better gap_open_s7_ps 75]
 } -result {ok ok ok}
 
 test worst-3 {the larger residue wins, with its sign, either slice} -body {
@@ -442,13 +461,13 @@ test input-14 {a cell of the clock generator that is not in the netlist fails} -
 test extracted-1 {an extracted slice gives the figures of its schematic} -body {
     set flat [figures cells {extracted 1}]
     list [near $flat gap_open_close_ps 196.7] [near $flat gap_close_s8_ps 175] \
-        [near $flat gap_close_s7_ps 375] [near $flat order_margin_ps 196.7] \
+        [near $flat gap_open_s7_ps 75] [near $flat order_margin_ps 75] \
         [near $flat gate_stress_v 1.25 0.001] [near $flat memory_mv 0 0.001]
 } -result {ok ok ok ok ok ok}
 
 test extracted-2 {S7 wired to PHI2B is measured as wired in an extraction} -body {
     set wired [figures cells {extracted 1 s7 PHI2B}]
-    list [near $wired gap_close_s7_ps -25] [near $wired order_margin_ps -25] $timing::notes
+    list [near $wired gap_open_s7_ps -325] [near $wired order_margin_ps -325] $timing::notes
 } -result {ok ok {{S7 of adc_slice has its gate on PHI2B, not PHI7B}}}
 
 test extracted-3 {an extraction without S7 fails} -body {
