@@ -189,7 +189,7 @@ xseg64 vrefp tap63 0 rppd w={segw} l={segl} m=1 b={segb}
 .nodeset v(qd1)=0 v(qbd1)={vdd} v(qd2)=0 v(qbd2)={vdd} v(qd3)=0 v(qbd3)={vdd} v(qd4)=0 v(qbd4)={vdd} v(qd5)=0 v(qbd5)={vdd}
 .nodeset v(qg1)=0 v(qbg1)={vdd} v(qg2)=0 v(qbg2)={vdd} v(qg3)=0 v(qbg3)={vdd} v(qg4)=0 v(qbg4)={vdd}
 .nodeset v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.a2b)={vdd} v(xclock.a2bs)={vdd} v(xclock.a8_s)={vdd} v(xclock.b2)={vdd} v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.e2)=0 v(xclock.e3)={vdd} v(xclock.f1)={vdd}
-.nodeset v(xclock.f7)={vdd} v(xclock.f8)={vdd} v(xclock.g8)={vdd} v(xclock.h1)={vdd} v(xclock.h1_s)={vdd} v(xclock.h2n)={vdd} v(xclock.h2p)={vdd} v(xclock.k1)={vdd} v(xclock.kg)={vdd}
+.nodeset v(xclock.f7)={vdd} v(xclock.r7)={vdd} v(xclock.f8)={vdd} v(xclock.g8)={vdd} v(xclock.h1)={vdd} v(xclock.h1_s)={vdd} v(xclock.h2n)={vdd} v(xclock.h2p)={vdd} v(xclock.k1)={vdd} v(xclock.kg)={vdd}
 .nodeset v(xclock.n2)={vdd} v(xclock.r8)={vdd} v(xclock.t1)={vdd} v(xclock.t2n)={vdd} v(xclock.t2p)={vdd} v(xclock.w1)={vdd} v(xclock.w2n)={vdd} v(xclock.w2p)={vdd} v(xclock.x8)={vdd}
 .nodeset v(xclock.x8_p)={vdd} v(xclock.y7)={vdd} v(xclock.cd1)={vdd} v(xclock.cd2)=0
 .nodeset v(xclock.a2)=0 v(xclock.a2b_s)=0 v(xclock.a2bs_s)=0 v(xclock.a2bs_t)=0 v(xclock.a2f)=0 v(xclock.a2s)=0 v(xclock.a8)=0 v(xclock.b1)=0 v(xclock.c2)=0

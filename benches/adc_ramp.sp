@@ -28,6 +28,17 @@ RINN inn_source VINN 25
 * (schematic) every thermometer level stayed within 25 uV of a gear run and every output bit was equal.
 .option reltol=1e-3 klu method=trap
 
+* OPERATING POINT
+* Hints put the clock generator in its autozero state. Without them gmin and source stepping
+* both fail at slow_cold.
+.nodeset v(xadc.xclock.a1)={vdd} v(xadc.xclock.a1_s)={vdd} v(xadc.xclock.a2b)={vdd} v(xadc.xclock.a2bs)={vdd} v(xadc.xclock.a8_s)={vdd} v(xadc.xclock.b2)={vdd} v(xadc.xclock.c1)={vdd} v(xadc.xclock.e1)={vdd} v(xadc.xclock.e2)=0 v(xadc.xclock.e3)={vdd} v(xadc.xclock.f1)={vdd}
+.nodeset v(xadc.xclock.f7)={vdd} v(xadc.xclock.r7)={vdd} v(xadc.xclock.f8)={vdd} v(xadc.xclock.g8)={vdd} v(xadc.xclock.h1)={vdd} v(xadc.xclock.h1_s)={vdd} v(xadc.xclock.h2n)={vdd} v(xadc.xclock.h2p)={vdd} v(xadc.xclock.k1)={vdd} v(xadc.xclock.kg)={vdd}
+.nodeset v(xadc.xclock.n2)={vdd} v(xadc.xclock.r8)={vdd} v(xadc.xclock.t1)={vdd} v(xadc.xclock.t2n)={vdd} v(xadc.xclock.t2p)={vdd} v(xadc.xclock.w1)={vdd} v(xadc.xclock.w2n)={vdd} v(xadc.xclock.w2p)={vdd} v(xadc.xclock.x8)={vdd}
+.nodeset v(xadc.xclock.x8_p)={vdd} v(xadc.xclock.y7)={vdd} v(xadc.xclock.cd1)={vdd} v(xadc.xclock.cd2)=0
+.nodeset v(xadc.xclock.a2)=0 v(xadc.xclock.a2b_s)=0 v(xadc.xclock.a2bs_s)=0 v(xadc.xclock.a2bs_t)=0 v(xadc.xclock.a2f)=0 v(xadc.xclock.a2s)=0 v(xadc.xclock.a8)=0 v(xadc.xclock.b1)=0 v(xadc.xclock.c2)=0
+.nodeset v(xadc.xclock.d1)=0 v(xadc.xclock.d7)=0 v(xadc.xclock.d8)=0 v(xadc.xclock.f2)=0 v(xadc.xclock.k2n)=0 v(xadc.xclock.k2p)=0 v(xadc.xclock.kb)=0 v(xadc.xclock.kb_s)=0 v(xadc.xclock.kg_s)=0
+.nodeset v(xadc.xclock.m2b)=0 v(xadc.xclock.m2n)=0 v(xadc.xclock.m2p)=0 v(xadc.xclock.n1)=0 v(xadc.xclock.x8_s)=0 v(xadc.xclock.y7_s)=0 v(xadc.xclock.z7)=0
+
 * SUPPLIES AND REFERENCES
 VVDDA VDDA 0 {vdd}
 VVDDD VDDD 0 {vddd}

@@ -170,7 +170,7 @@ xseg64 vrefp tap63 0 rppd w={segw} l={segl} m=1 b={segb}
 .nodeset v(q1)=0 v(qb1)={vdd} v(q32)=0 v(qb32)={vdd} v(q63)=0 v(qb63)={vdd}
 .nodeset v(qg1)=0 v(qbg1)={vdd} v(qg2)=0 v(qbg2)={vdd} v(qg3)=0 v(qbg3)={vdd} v(qg4)=0 v(qbg4)={vdd}
 .nodeset v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.a2b)={vdd} v(xclock.a2bs)={vdd} v(xclock.a8_s)={vdd} v(xclock.b2)={vdd} v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.e2)=0 v(xclock.e3)={vdd} v(xclock.f1)={vdd}
-.nodeset v(xclock.f7)={vdd} v(xclock.f8)={vdd} v(xclock.g8)={vdd} v(xclock.h1)={vdd} v(xclock.h1_s)={vdd} v(xclock.h2n)={vdd} v(xclock.h2p)={vdd} v(xclock.k1)={vdd} v(xclock.kg)={vdd}
+.nodeset v(xclock.f7)={vdd} v(xclock.r7)={vdd} v(xclock.f8)={vdd} v(xclock.g8)={vdd} v(xclock.h1)={vdd} v(xclock.h1_s)={vdd} v(xclock.h2n)={vdd} v(xclock.h2p)={vdd} v(xclock.k1)={vdd} v(xclock.kg)={vdd}
 .nodeset v(xclock.n2)={vdd} v(xclock.r8)={vdd} v(xclock.t1)={vdd} v(xclock.t2n)={vdd} v(xclock.t2p)={vdd} v(xclock.w1)={vdd} v(xclock.w2n)={vdd} v(xclock.w2p)={vdd} v(xclock.x8)={vdd}
 .nodeset v(xclock.x8_p)={vdd} v(xclock.y7)={vdd} v(xclock.cd1)={vdd} v(xclock.cd2)=0
 .nodeset v(xclock.a2)=0 v(xclock.a2b_s)=0 v(xclock.a2bs_s)=0 v(xclock.a2bs_t)=0 v(xclock.a2f)=0 v(xclock.a2s)=0 v(xclock.a8)=0 v(xclock.b1)=0 v(xclock.c2)=0
@@ -299,7 +299,7 @@ save clk phi1x phi1b phi2xp phi2xn phi2b phi7b phi8b vinp vinn inps inns vbn vdd
 + xclock.b2 xclock.c1 xclock.c2 xclock.d1 xclock.d7 xclock.d8 xclock.e1 xclock.e2 xclock.e3 xclock.f1 xclock.f2 xclock.f7 xclock.f8 xclock.g8 xclock.h1
 + xclock.h1_s xclock.h2n xclock.h2p xclock.k1 xclock.k2n xclock.k2p xclock.kb xclock.kb_s xclock.kg xclock.kg_s xclock.m1 xclock.m2b xclock.m2n
 + xclock.m2p xclock.n1 xclock.n2 xclock.r8 xclock.t1 xclock.t2n xclock.t2p xclock.w1 xclock.w2n xclock.w2p xclock.x8 xclock.x8_p xclock.x8_s
-+ xclock.y7 xclock.y7_s xclock.z7 xclock.cd1 xclock.cd2
++ xclock.y7 xclock.y7_s xclock.z7 xclock.cd1 xclock.cd2 xclock.r7
 let tstop = tclk + 7*tper + tcross + tend
 tran 20p $&tstop
 let start2 = tclk + tper
@@ -352,7 +352,7 @@ wrdata timing_waves.txt v(clk) v(phi1x) v(phi1b) v(phi2xp) v(phi2xn) v(phi2b) v(
 + v(xclock.b2) v(xclock.c1) v(xclock.c2) v(xclock.d1) v(xclock.d7) v(xclock.d8) v(xclock.e1) v(xclock.e2) v(xclock.e3) v(xclock.f1) v(xclock.f2) v(xclock.f7) v(xclock.f8) v(xclock.g8) v(xclock.h1)
 + v(xclock.h1_s) v(xclock.h2n) v(xclock.h2p) v(xclock.k1) v(xclock.k2n) v(xclock.k2p) v(xclock.kb) v(xclock.kb_s) v(xclock.kg) v(xclock.kg_s) v(xclock.m1) v(xclock.m2b) v(xclock.m2n)
 + v(xclock.m2p) v(xclock.n1) v(xclock.n2) v(xclock.r8) v(xclock.t1) v(xclock.t2n) v(xclock.t2p) v(xclock.w1) v(xclock.w2n) v(xclock.w2p) v(xclock.x8) v(xclock.x8_p) v(xclock.x8_s)
-+ v(xclock.y7) v(xclock.y7_s) v(xclock.z7) v(xclock.cd1) v(xclock.cd2)
++ v(xclock.y7) v(xclock.y7_s) v(xclock.z7) v(xclock.cd1) v(xclock.cd2) v(xclock.r7)
 print decision_ns idd_ua idd_ma idd_clock_ma
 
 * EDGE THRESHOLDS

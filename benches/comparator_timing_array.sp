@@ -253,7 +253,7 @@ Xwire10 vbn 0 cparasitic C=9.38f m=32
 .nodeset v(q57)=0 v(qb57)={vdd} v(q58)=0 v(qb58)={vdd} v(q59)=0 v(qb59)={vdd} v(q60)=0 v(qb60)={vdd} v(q61)=0 v(qb61)={vdd} v(q62)=0 v(qb62)={vdd} v(q63)=0 v(qb63)={vdd}
 .nodeset v(xclock.ckb)={vdd} v(xclock.a1)={vdd} v(xclock.a1_s)={vdd} v(xclock.s1)={vdd} v(xclock.n2)={vdd} v(xclock.c1)={vdd} v(xclock.e1)={vdd} v(xclock.b2)={vdd} v(xclock.f1)={vdd}
 .nodeset v(xclock.h1)={vdd} v(xclock.h1_s)={vdd} v(xclock.k1)={vdd} v(xclock.t1)={vdd} v(xclock.w1)={vdd} v(xclock.kg)={vdd} v(xclock.h2p)={vdd} v(xclock.t2p)={vdd} v(xclock.w2p)={vdd}
-.nodeset v(xclock.h2n)={vdd} v(xclock.t2n)={vdd} v(xclock.w2n)={vdd} v(xclock.r8)={vdd} v(xclock.f8)={vdd} v(xclock.f7)={vdd} v(xclock.x8)={vdd} v(xclock.x8_s)={vdd} v(xclock.y7)={vdd}
+.nodeset v(xclock.h2n)={vdd} v(xclock.t2n)={vdd} v(xclock.w2n)={vdd} v(xclock.r8)={vdd} v(xclock.f8)={vdd} v(xclock.f7)={vdd} v(xclock.r7)={vdd} v(xclock.x8)={vdd} v(xclock.x8_s)={vdd} v(xclock.y7)={vdd}
 .nodeset v(xclock.s2)=0 v(xclock.n1)=0 v(xclock.a2)=0 v(xclock.b1)=0 v(xclock.d1)=0 v(xclock.c2)=0 v(xclock.f2)=0 v(xclock.kb)=0 v(xclock.kb_s)=0
 .nodeset v(xclock.k2p)=0 v(xclock.m2p)=0 v(xclock.k2n)=0 v(xclock.m2n)=0 v(xclock.d8)=0 v(xclock.d7)=0 v(xclock.a8)=0 v(xclock.b8)=0 v(xclock.z7)=0
 

@@ -71,6 +71,45 @@ Delay capacitor under the MIM minimum
    A 1 µm wide cap_cmim is below the kit's 1.14 µm minimum width. It is now
    1.2 µm wide.
 
+S7 opened before S1 and S2
+   Taken where each channel turns off, S7 opened before the later of S1 and S2
+   at every corner: by 31 ps at tt, 38 ps at slow_cold, 32 ps at slow_hot and
+   29 ps at fast_cold (comparator_timing, extracted slice). The bench had held
+   S7 against S1 and S2 closing, so its margin of 178 ps at tt did not show it.
+   PHI7B started to fall about 35 ps before PHI2XP and PHI2XN. S7, with its gate
+   at VDDA and X and Y near 0.5 V, is off within the first 0.3 V of that fall,
+   while S1 and S2, driven about VDDA above the lines, conduct through half of
+   theirs. The pair therefore began to regenerate with its plates still on the
+   input lines. Three changes were run on the comparator_timing deck, without
+   its edge search unless stated:
+
+   - C7 at 7.5 x 7.5 µm: S7 followed S1 and S2 by only 5.6 ps at fast_cold,
+     while at slow_cold it opened 97 ps later than before and the 3 mV decision
+     of slice 32 never reached the latch. The C7 delay is set by the 2 µm
+     inverter L3, so it triples from fast_cold to slow_cold, while the gap to
+     close grows only from 29 to 38 ps.
+   - A faster PHI2X pull-down path (G2SPC at 24 µm, M2 at twice its width), so
+     that S1 and S2 open earlier: margins of 24 to 91 ps, but on the whole bench
+     the edge thresholds grew by 5 to 35 % (-52.0 mV at slow_cold against
+     -38.6 mV), more than a tenth. Left out.
+   - PHI7B held high until PHI2XP and PHI2XN had fallen, sensed through two
+     cascodes at VDDA into a three-input NOR: the order held by 180 ps at tt,
+     but the 3 mV decision took 0.19 ns longer. Left out.
+
+   R7, a 0.5 x 7 µm rppd, now sits between L3 and C7, and C7 went from 5 x 5 to
+   3.5 x 3.5 µm, so a poly RC sets most of the delay. S7 now opens 53 ps
+   (fast_cold) to 70 ps (slow_cold) later than before, 24 to 32 ps after S1 and
+   S2. With the pair regenerating only after the plates float, the edge
+   thresholds fell to -44.5 mV (tt), -34.4 mV (slow_cold), -35.2 mV (slow_hot)
+   and -55.9 mV (fast_cold), and the track spread to 581 to 1096 ps. The 3 mV
+   decision takes 1.80 ns at slow_cold and 1.65 ns at slow_hot, against 1.70 and
+   1.60 ns before (comparator_timing, signoff sim at each corner).
+
+   With R7 in place the whole converter lost its operating point at slow_cold:
+   gmin stepping and source stepping both failed in adc_ramp. The deck now gives
+   the clock generator the autozero-state hints of comparator_timing, and then
+   starts without stepping.
+
 comparator_timing bench
 -----------------------
 
@@ -403,13 +442,15 @@ Operating point of mismatch samples
    comparator_timing, and sample 7, one of the four, then converges (offset
    -6.4 mV).
 
-Planted S7 fault no longer caught
+Planted S7 fault missed by the closing-edge margin
    The planted fault s7_on_phi2b puts S7 on PHI2B, so that it opens on the edge
    on which S1 and S2 close. On the extracted slice with the present clock
    generator, PHI2B falls after PHI2X has risen, and S7 still opens after S1 and
-   S2 close: switch_order stays met under the fault (109.8 ps at tt, 0.7 ps at
-   slow_cold, 73.3 ps at slow_hot, 106.8 ps at fast_cold). The row measures the
-   order that the specification names, so the fault stays in as a listed miss.
+   S2 close: switch_order, which then held S7 against S1 and S2 closing, stayed
+   met under the fault (109.8 ps at tt, 0.7 ps at slow_cold, 73.3 ps at
+   slow_hot, 106.8 ps at fast_cold). The row now holds S7 against S1 and S2
+   opening, and with the patch applied it fails by 262 ps at tt and 430 ps at
+   slow_cold (comparator_timing, signoff sim).
 
 Memory at the slow corners
    The memory row (1.25 mV) is met at tt and fast_cold and missed at the slow
