@@ -80,7 +80,7 @@ S7 opened before S1 and S2
    at VDDA and X and Y near 0.5 V, is off within the first 0.3 V of that fall,
    while S1 and S2, driven about VDDA above the lines, conduct through half of
    theirs. The pair therefore began to regenerate with its plates still on the
-   input lines. Three changes were run on the comparator_timing deck, without
+   input lines. These changes were run on the comparator_timing deck, without
    its edge search unless stated:
 
    - C7 at 7.5 x 7.5 µm: S7 followed S1 and S2 by only 5.6 ps at fast_cold,
@@ -95,15 +95,24 @@ S7 opened before S1 and S2
    - PHI7B held high until PHI2XP and PHI2XN had fallen, sensed through two
      cascodes at VDDA into a three-input NOR: the order held by 180 ps at tt,
      but the 3 mV decision took 0.19 ns longer. Left out.
+   - R7 at 0.5 x 7 µm with C7 at 3.5 x 3.5 µm, so that the poly RC sets most of
+     the delay: 24 to 32 ps at the four corners, but -6.1 ps at ss, 1.08 V, 0 C
+     with bcs passives (make crossings, schematic slice), where the short RC
+     meets the slow PHI2X path. With G2SPC at 12 µm added, the 3 mV decision
+     no longer completed at slow_cold. Driving the gates of a larger L4 instead
+     of C7 halved the dependence on the passives, but the slow_cold decision
+     failed before the ss crossing with bcs passives reached 25 ps.
 
-   R7, a 0.5 x 7 µm rppd, now sits between L3 and C7, and C7 went from 5 x 5 to
-   3.5 x 3.5 µm, so a poly RC sets most of the delay. S7 now opens 53 ps
-   (fast_cold) to 70 ps (slow_cold) later than before, 24 to 32 ps after S1 and
-   S2. With the pair regenerating only after the plates float, the edge
-   thresholds fell to -44.5 mV (tt), -34.4 mV (slow_cold), -35.2 mV (slow_hot)
-   and -55.9 mV (fast_cold), and the track spread to 581 to 1096 ps. The 3 mV
-   decision takes 1.80 ns at slow_cold and 1.65 ns at slow_hot, against 1.70 and
-   1.60 ns before (comparator_timing, signoff sim at each corner).
+   R7, a 0.5 x 3.5 µm rppd, now sits between L3 and C7, and C7 stays at
+   5 x 5 µm, so the delay has a poly share and an inverter share. S7 now opens
+   28.6 ps (tt), 44.0 ps (slow_cold), 40.8 ps (slow_hot) and 20.8 ps (fast_cold)
+   after the later of S1 and S2, and 6.4 to 44.1 ps after them at the five
+   crossings (trimmed deck, schematic slice). With the pair regenerating only
+   after the plates float, the edge thresholds fell to -44.8 mV (tt), -33.2 mV
+   (slow_cold), -34.4 mV (slow_hot) and -56.0 mV (fast_cold), and the track
+   spread to 590 to 1106 ps. The 3 mV decision takes 1.82 ns at slow_cold and
+   1.67 ns at slow_hot, against 1.70 and 1.60 ns before (comparator_timing,
+   signoff sim at each corner).
 
    With R7 in place the whole converter lost its operating point at slow_cold:
    gmin stepping and source stepping both failed in adc_ramp. The deck now gives
@@ -449,8 +458,8 @@ Planted S7 fault missed by the closing-edge margin
    S2 close: switch_order, which then held S7 against S1 and S2 closing, stayed
    met under the fault (109.8 ps at tt, 0.7 ps at slow_cold, 73.3 ps at
    slow_hot, 106.8 ps at fast_cold). The row now holds S7 against S1 and S2
-   opening, and with the patch applied it fails by 262 ps at tt and 430 ps at
-   slow_cold (comparator_timing, signoff sim).
+   opening, and with the patch applied it fails by 261 ps at tt
+   (comparator_timing, signoff sim).
 
 Memory at the slow corners
    The memory row (1.25 mV) is met at tt and fast_cold and missed at the slow

@@ -207,10 +207,10 @@ run. Ramp figures come from the whole sign-off run named in README.md.
    * - R14
      - The far slices' kick lands on the near slice's decision.
      - serious
-     - S8 opens before S7, and S1 and S2 now open with S8, so the regenerating
-       slices no longer reach the input lines.
-     - comparator_timing edge_threshold_mv: -49.2 mV (tt), -38.6 mV
-       (slow_cold), -38.7 mV (slow_hot), -65.6 mV (fast_cold), against ±3.1 mV;
+     - S1 and S2 open before S7, so the regenerating slices no longer reach
+       the input lines.
+     - comparator_timing edge_threshold_mv: -44.8 mV (tt), -33.2 mV
+       (slow_cold), -34.4 mV (slow_hot), -56.0 mV (fast_cold), against ±3.1 mV;
        open after six recorded attempts (design notes). The groups at mean taps agreed
        with a whole-array deck within 0.54 mV at tt, in a run before the last
        clock-generator changes.
@@ -234,4 +234,10 @@ run. Ramp figures come from the whole sign-off run named in README.md.
      - Rows track_spread at 15 ps and edge_threshold at ±3.1 mV.
      - Both open. With S1 and S2 opening early, the track delay is read when
        they open, against the line's source, so it holds the settling error of
-       the bootstrapped line: 606 to 1134 ps.
+       the bootstrapped line: 590 to 1106 ps.
+   * - R18
+     - S7 opened 29 to 38 ps before S1 and S2; the order margin held S7
+       against their closing.
+     - minor
+     - R7, an rppd ahead of C7, delays PHI7B.
+     - comparator_timing switch_order: 21 to 44 ps; crossings 6 to 44 ps.
