@@ -201,8 +201,8 @@ run. Ramp figures come from the whole sign-off run named in README.md.
        fast_cold, and the booster's devices have their wells on the boosted
        node.
      - comparator_timing gate_stress_v: 1.369 V (tt), 1.282 V (slow_cold),
-       1.254 V (slow_hot), 1.527 V (fast_cold); on an earlier cut 1.527 V at ff,
-       1.32 V, 85 C and 1.533 V at ff with wcs passives (doc/crossings.rst).
+       1.254 V (slow_hot), 1.527 V (fast_cold); 1.531 V at ff, 1.32 V, 85 C and
+       1.534 V at ff with wcs passives (doc/crossings.rst, schematic slice).
        Row at 1.65 V met.
    * - R14
      - The far slices' kick lands on the near slice's decision.
