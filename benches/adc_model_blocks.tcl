@@ -480,6 +480,77 @@ proc model_blocks::edge {waves plan instance cycle threshold} {
     return [expr {1000 * ($source - $sampled + $stored - $threshold)}]
 }
 
+# EDGE FROM DECISIONS
+# The one-run edge reads the plates before S1 and S2 open and misses what the slice does
+# after. The edge slices are run again over cycles 1 to 3 with the inputs of cycles 2 and 3
+# moved off their nominal thresholds, and the edge is the input at which Y-X, read as the
+# offsets are, crosses zero. Two probes bracket the one-run figure and a third refines it.
+proc model_blocks::probe_inputs {high low text} {
+    set count [regsub -line {^(\.param c1=\S+) c2=0\.3875 c3=-0\.3875 } $text \
+        [format {\1 c2=%.6g c3=%.6g } [expr {0.3875 + $high}] [expr {-0.3875 + $low}]] text]
+    if {$count != 1} {
+        error "the timing deck has no line .param c1=... c2=0.3875 c3=-0.3875"
+    }
+    if {[regsub {tstop=\{t7\+thigh\}} $text {tstop={t3+1.6n}} text] != 1} {
+        error "the timing deck has no tstop={t7+thigh}"
+    }
+    return $text
+}
+
+# Y-X of the edge slices in a probe run: {slice 63 in cycle 2, slice 1 in cycle 3}
+proc model_blocks::probe_readings {text waves} {
+    variable delay
+    set plan [read_plan $text]
+    set readings {}
+    foreach {instance cycle} {xslice63 2 xslice1 3} {
+        set instant [read_instant $waves $plan $cycle $delay]
+        lappend readings [expr {[timing::value_at $waves $instance.y $instant]
+            - [timing::value_at $waves $instance.x $instant]}]
+    }
+    return $readings
+}
+
+proc model_blocks::probe_run {directory header netlist high low} {
+    variable probes
+    incr probes
+    set folder [file join $directory edge_probe$probes]
+    file mkdir $folder
+    set text [simulate $folder $header $netlist adc_model_timing [list model_blocks::probe_inputs $high $low]]
+    return [probe_readings $text [timing::read_waves [file join $folder timing_waves.txt]]]
+}
+
+# Zero of a response from two probes in either order
+proc model_blocks::probe_zero {first first_response second second_response} {
+    if {$first < $second} {
+        return [zero_crossing $first $first_response $second $second_response]
+    }
+    return [zero_crossing $second $second_response $first $first_response]
+}
+
+# probe: command prefix that takes the input offsets {high low} in V and returns the
+# readings {high low}. start: the one-run edges {high low} in V.
+proc model_blocks::decision_edges {probe start {step 0.008}} {
+    set first $start
+    set second [lmap value $start {expr {$value - ($value < 0 ? -$step : $step)}}]
+    set first_responses [{*}$probe {*}$first]
+    set second_responses [{*}$probe {*}$second]
+    set third {}
+    foreach a $first ra $first_responses b $second rb $second_responses {
+        lappend third [probe_zero $a $ra $b $rb]
+    }
+    set third_responses [{*}$probe {*}$third]
+    set edges {}
+    foreach a $first ra $first_responses b $second rb $second_responses c $third rc $third_responses {
+        lassign [expr {abs($a - $c) < abs($b - $c) ? [list $a $ra] : [list $b $rb]}] near near_response
+        if {abs($near - $c) < 1e-6} {
+            lappend edges $c
+        } else {
+            lappend edges [probe_zero $near $near_response $c $rc]
+        }
+    }
+    return $edges
+}
+
 proc model_blocks::timing_figures {text waves} {
     set plan [read_plan $text]
     set readings {}
@@ -559,6 +630,11 @@ proc model_blocks::run {directory header netlist} {
     set text [simulate $directory $header $netlist adc_model_timing [list model_blocks::shift $offset]]
     set waves [timing::read_waves [file join $directory timing_waves.txt]]
     set figures [dict merge $figures [timing_figures $text $waves]]
+    variable probes 0
+    set start [lmap name {edge_high_mv edge_low_mv} {expr {[dict get $figures $name] / 1000}}]
+    lassign [decision_edges [list model_blocks::probe_run $directory $header $netlist] $start] high low
+    dict set figures edge_high_mv [expr {1000 * $high}]
+    dict set figures edge_low_mv [expr {1000 * $low}]
     set result [dict create]
     foreach key $keys {
         if {![dict exists $figures $key]} {

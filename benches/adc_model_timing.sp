@@ -212,6 +212,7 @@ set wr_singlescale
 set wr_vecnames
 save clk phi2xp phi7b phi8b vinp vinn inps inns vdda tap1 tap63
 + xslice1.p xslice1.q xslice63.p xslice63.q outp1 outn1 outp63 outn63
++ xslice1.x xslice1.y xslice63.x xslice63.y
 + xdecision3.p xdecision3.q
 + outpd1 outnd1 outpd2 outnd2 outpd3 outnd3 outpd4 outnd4 outpd5 outnd5
 tran 20p $&tstop 0 100p

@@ -593,5 +593,22 @@ Model against the transistor ramp
    comparator_timing's bisection (48.0 and -49.2 mV, gear at reltol 1e-4)
    gives 3; the model's own timing deck, at trap and reltol 1e-3 with the other
    slices lumped, puts the decision edges about 0.6 mV further out. Neither
-   attempt is built into the block runs, and model_agreement_samples stays
-   open.
+   attempt was built into the block runs at the time.
+
+Model agreement lost when S7 moved after S1 and S2
+   Once S7 opened after S1 and S2, the regenerating pair no longer kicked the
+   plates through the lines, and the edge thresholds of slices 1 and 63 moved
+   in by about 4 mV at tt (comparator_timing). The one-run edge estimate of the
+   block runs reads the plates 50 ps before PHI8B falls, before any of this
+   happens, and stayed at 50.9 and -50.6 mV, so model_agreement found 41 of 128
+   samples differing in the whole sign-off run on commit 0ff2688, against 18
+   before. Read at the instant S1 and S2 open, the plate difference gives
+   only 26 mV, because the decision also takes the S1 and S2 turn-off charge.
+   The block runs now take the edges from the decisions: cycles 1 to 3 of the
+   timing deck run three more times with the inputs of slices 1 and 63 moved
+   off their thresholds, starting at the one-run estimate and 8 mV inside it,
+   and the edge is the input at which Y - X, 150 ps after PHI7B falls, crosses
+   zero, from the last probe and the nearer of the first two. At tt this gives
+   42.6 and -43.8 mV, and the model on the stored transistor codes of that run
+   differs in 9 samples (run apart from the bench). Each probe takes about 8 CPU
+   seconds at tt.

@@ -421,4 +421,74 @@ test sample-1 {the sampling instant counts from the CLK rise} -body {
     format %.1f [expr {1e12 * [model_blocks::sample_instant $waves $cycles_plan 1]}]
 } -result 550.0
 
+# EDGE FROM DECISIONS
+# Responses linear in the input offset, with zeros at +42.6 mV (slice 63) and -43.8 mV
+# (slice 1) and unequal gains
+set probe_calls 0
+proc linear_probe {high low} {
+    incr ::probe_calls
+    list [expr {10 * ($high - 0.0426)}] [expr {12 * ($low + 0.0438)}]
+}
+
+proc saturating_probe {high low} {
+    list [expr {tanh(40 * ($high - 0.0426))}] [expr {tanh(30 * ($low + 0.0438))}]
+}
+
+proc flat_probe {high low} {
+    list 0.01 0.01
+}
+
+test decision-1 {a linear response gives its zeros exactly, in three probes} -body {
+    set ::probe_calls 0
+    set edges [model_blocks::decision_edges linear_probe {0.0509 -0.0506}]
+    list [near_list $edges {0.0426 -0.0438}] $::probe_calls
+} -result {1 3}
+
+test decision-2 {zeros outside the first bracket are reached too} -body {
+    near_list [model_blocks::decision_edges linear_probe {0.030 -0.030}] {0.0426 -0.0438}
+} -result 1
+
+test decision-3 {a response that bends still ends within 0.1 mV} -body {
+    near_list [model_blocks::decision_edges saturating_probe {0.0509 -0.0506}] {0.0426 -0.0438} 2e-3
+} -result 1
+
+test decision-4 {a slice whose Y-X does not follow the input fails} -body {
+    model_blocks::decision_edges flat_probe {0.0509 -0.0506}
+} -returnCodes error -match glob -result {the response does not grow with the input*}
+
+test decision-5 {the zero of two probes does not depend on their order} -body {
+    list [near [model_blocks::probe_zero 0.05 0.074 0.04 -0.026] 0.0426] \
+        [near [model_blocks::probe_zero 0.04 -0.026 0.05 0.074] 0.0426]
+} -result {1 1}
+
+set timing_line ".param c1=-0.416 c2=0.3875 c3=-0.3875 slope=0.1e9 tcross=0.6n\n.param t7={t6+thigh+tper/2} tstop={t7+thigh}\n"
+
+test probe-1 {a probe moves the inputs of cycles 2 and 3 and ends after cycle 3} -body {
+    model_blocks::probe_inputs 0.0426 -0.0438 $timing_line
+} -result ".param c1=-0.416 c2=0.4301 c3=-0.4313 slope=0.1e9 tcross=0.6n\n.param t7={t6+thigh+tper/2} tstop={t3+1.6n}\n"
+
+test probe-2 {a deck without the input line fails} -body {
+    model_blocks::probe_inputs 0.0426 -0.0438 [string map {c2=0.3875 c2=0.39} $timing_line]
+} -returnCodes error -result {the timing deck has no line .param c1=... c2=0.3875 c3=-0.3875}
+
+# PHI7B falls through VDDA/2 at 4800 ps in cycle 2 and at 7800 ps in cycle 3, and Y-X is
+# read 100 ps later here. Slice 63 reads +20 mV in cycle 2 and -50 mV in cycle 3; slice 1
+# reads +30 mV in cycle 2 and -80 mV in cycle 3.
+set probe_text [string map {"window 1 1e-9\nwindow 2 4e-9" "window 1 1e-9\nwindow 2 4e-9\nwindow 3 7e-9\nwindow 4 10e-9"} $plan_text]
+proc probe_waves {} {
+    waves {
+        phi7b {{0 1.2} {4750 1.2} {4850 0} {6000 0} {6100 1.2} {7750 1.2} {7850 0}}
+        xslice63.y {{0 0.52} {6000 0.52} {6100 0.45}} xslice63.x {{0 0.5}}
+        xslice1.y {{0 0.47}} xslice1.x {{0 0.44} {7000 0.44} {7800 0.5} {8000 0.6}}
+    }
+}
+
+test probe-3 {Y-X of slice 63 in cycle 2 and of slice 1 in cycle 3} -body {
+    near_list [model_blocks::probe_readings $probe_text [probe_waves]] {0.02 -0.08} 1e-6
+} -result 1
+
+test probe-4 {a slice missing from the probe waveforms fails} -body {
+    model_blocks::probe_readings $probe_text [dict remove [probe_waves] xslice1.y]
+} -returnCodes error -result {waveform xslice1.y is missing}
+
 cleanupTests
