@@ -97,7 +97,7 @@ Operating conditions
 Results
 -------
 
-Every row of the specification at every corner where it runs, from the whole sign-off run on commit 905a16b.
+Every row of the specification at every corner where it runs, from the whole sign-off run on commit 260720c.
 Each cell gives the figure and, in brackets, its margin to the limit (negative
 where the row is missed). The transistor rows simulate the extracted slice
 (capacitance only) with the other cells from their schematics. The rows that
@@ -108,7 +108,7 @@ are not met stand in signoff/pending with their reasons.
 Power
 -----
 
-Power at tt and 300 MS/s from the ramp of adc_ramp (the whole sign-off run on commit 905a16b). The encoder's part
+Power at tt and 300 MS/s from the ramp of adc_ramp (the whole sign-off run on commit 260720c). The encoder's part
 comes from OpenSTA on its netlist synthesized at the corner, with the activity of the
 same run's thermometer code.
 
@@ -118,15 +118,15 @@ same run's thermometer code.
    * - Part
      - Power (mW)
    * - VDDA (string, comparators, latches, clock generator)
-     - 19.0139
+     - 19.0622
    * - References VREFP and VREFN
-     - 0.2958
+     - 0.2967
    * - VDDD input buffers of the encoder
-     - 0.0025
+     - 0.0026
    * - Encoder (OpenSTA)
-     - 0.1147
+     - 0.1148
    * - Total (row at 20 mW)
-     - 19.4270
+     - 19.4763
 
 Timing
 ------
@@ -141,12 +141,12 @@ Timing
        after the CLK rise of period n + 1
    * - Sampling instant
      - S1 and S2 open 0.64 ns after the CLK rise at tt, 0.98 ns at slow_cold,
-       0.96 ns at slow_hot and 0.44 ns at fast_cold (block runs of adc_model,
-       whole sign-off run on commit 905a16b, extracted slice)
+       0.97 ns at slow_hot and 0.45 ns at fast_cold (block runs of adc_model,
+       whole sign-off run on commit 260720c, extracted slice)
    * - Comparison window
-     - a decision counts if it reaches the latch 1.83 ns (tt) to 1.96 ns
+     - a decision counts if it reaches the latch 1.82 ns (tt) to 1.96 ns
        (slow_cold) after PHI2XP rises (the same runs); the 3 mV decision takes
-       1.70 ns at slow_cold (comparator_timing, the same run,
+       1.82 ns at slow_cold (comparator_timing, the same run,
        extracted slice)
    * - Encoder inputs
      - thermometer bits arrive at most 1.7 ns and at least 0.5 ns after the CLK rise
@@ -184,7 +184,7 @@ without mismatch on commit aac4c0b's decks, extracted slice). The static part is
 gain loss, which the model takes from the edge errors.
 
 The block runs give these parameters (sample 1 of each corner, extracted
-slice, whole sign-off run on commit 905a16b):
+slice, whole sign-off run on commit 260720c):
 
 .. list-table::
    :header-rows: 1
@@ -195,53 +195,59 @@ slice, whole sign-off run on commit 905a16b):
      - slow_hot
      - fast_cold
    * - Residual offset, mean and sigma of 40 slices (mV)
-     - -1.72, 1.49
-     - -1.97, 1.97
-     - -2.05, 1.52
-     - -2.34, 1.88
+     - -1.40, 1.08
+     - -1.39, 1.28
+     - -1.44, 0.93
+     - -2.03, 1.31
    * - Input-referred noise, estimate from .noise (mV rms)
      - 0.90
      - 0.83
      - 0.93
      - 0.95
    * - Decision time at 1 mV and its time constant (ns)
-     - 1.26, 0.11
-     - 1.91, 0.15
-     - 1.83, 0.14
-     - 0.86, 0.07
+     - 1.45, 0.16
+     - 2.28, 0.23
+     - 2.11, 0.20
+     - 1.05, 0.12
    * - Comparison window (ns)
-     - 1.83
+     - 1.82
      - 1.96
      - 1.94
-     - 1.77
+     - 1.76
    * - Dynamic track delay at 0.4, 0.6, 0.8 V (ps)
-     - 62, 74, 19
-     - 96, 140, 18
-     - 91, 139, 31
-     - 15, 21, -15
+     - 65, 77, 20
+     - 100, 141, -13
+     - 93, 139, 9
+     - 17, 25, -18
    * - Memory of a 0.37 to 0.42 V step (mV)
-     - 0.55
-     - 1.96
-     - 1.39
-     - 0.18
+     - 0.50
+     - 2.49
+     - 1.58
+     - 0.17
    * - Threshold error of slices 1 and 63 (mV)
-     - -55.9, +53.8
-     - -44.6, +43.0
-     - -46.7, +40.8
-     - -77.9, +76.8
+     - -46.5, +42.6
+     - -37.7, +33.7
+     - -37.5, +27.1
+     - -59.9, +55.4
    * - DNL and INL held by 95 % of 200 draws (LSB)
-     - 0.54, 0.47
-     - 0.70, 0.65
-     - 0.55, 0.52
-     - 0.64, 0.57
+     - 0.41, 0.40
+     - 0.50, 0.44
+     - 0.42, 0.37
+     - 0.46, 0.42
    * - ENOB held by 95 % of 200 draws (bits)
-     - 5.52
+     - 5.56
+     - 4.91
      - 5.04
-     - 5.14
-     - 5.47
+     - 5.57
 
-The edge errors come from a one-run estimate (the plate difference when S1 and
-S2 open), which reads about 4 to 12 % above the bisection of comparator_timing.
+The edge errors come from the edge slices' own decisions: cycles 1 to 3 of the
+block deck run three more times with the inputs moved off the thresholds, and
+the edge is the input at which Y - X, 150 ps after PHI7B falls, crosses zero.
+Without mismatch at tt (the block runs of model_agreement in the same run) this
+reads +42.6 and -43.8 mV, against +41.0 and -44.8 mV from the bisection of
+comparator_timing.
+At the slow corners the 1 mV decision takes longer than the comparison window,
+so the smallest overdrives keep the previous decision.
 With the model's noise off, ENOB at slow_hot rises by only 0.02 bit, and with
 its track delay off by 0.55 bit, so the level-dependent track delay is what
 keeps ENOB under 5.2 bits at the slow corners.

@@ -610,5 +610,6 @@ Model agreement lost when S7 moved after S1 and S2
    and the edge is the input at which Y - X, 150 ps after PHI7B falls, crosses
    zero, from the last probe and the nearer of the first two. At tt this gives
    42.6 and -43.8 mV, and the model on the stored transistor codes of that run
-   differs in 9 samples (run apart from the bench). Each probe takes about 8 CPU
+   differs in 9 samples (run apart from the bench), as model_agreement does in
+   the whole sign-off run on commit 260720c. Each probe takes about 8 CPU
    seconds at tt.
