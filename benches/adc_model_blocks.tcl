@@ -427,7 +427,7 @@ proc model_blocks::dynamic_delay {waves plan ramp still} {
 
 # SAMPLING INSTANT
 # From the CLK rise to the instant where the track delay is read, 50 ps before PHI8B ends
-# its second window, when S1 and S2 open. The model samples the input there.
+# its second window. The model samples the input there.
 proc model_blocks::sample_instant {waves plan cycle} {
     set start [timing::cycle_start $plan $cycle]
     set end [timing::cycle_end $plan $cycle]
@@ -468,8 +468,8 @@ proc model_blocks::memory {waves plan requests} {
 
 # EDGE
 # Threshold error of a slice from one run at its nominal threshold: what the line takes
-# from the input when S1 and S2 open (50 ps before PHI8B falls through VDDA/2, as for the
-# track delay), plus what autozero leaves of P-Q against the nominal threshold.
+# from the input by the time the plates are read (50 ps before PHI8B falls through VDDA/2,
+# as for the track delay), plus what autozero leaves of P-Q against the nominal threshold.
 proc model_blocks::edge {waves plan instance cycle threshold} {
     set start [timing::cycle_start $plan $cycle]
     set middle [expr {[timing::value_at $waves vdda $start] / 2}]

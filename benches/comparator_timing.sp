@@ -31,7 +31,7 @@ Xbias vbn vrefp 0 bias_gen
 *   7, 8          VINP ramps at 0.1 V/ns, with VINN mirrored about vcm
 * The ramps start 0.3 ns before the CLK rise. VINP crosses 0.4 V and VINN 0.8 V in cycle 7,
 * and both cross 0.6 V in cycle 8, 0.6 ns after the CLK rise, near the end of the second
-* PHI8B window, when S1 and S2 open and the post reads the plates. The ramps go on until
+* PHI8B window, where the post reads the plates. The ramps go on until
 * 0.8 ns after the crossing, because PHI8B falls up to 0.5 ns after it at slow_cold.
 .param c1=-0.416 c2=0.3875 c3=-0.3875 c4=0.416 c5=-0.416 c6=0.003 slope=0.1e9 tcross=0.6n tramp=-0.3n tend=0.8n
 .param tc2={tclk+0.5*tper+0.4n} tc3={tc2+tper} tc4={tc3+tper} tc5={tc4+tper} tc6={tc5+tper}

@@ -454,8 +454,8 @@ proc timing::memory_figures {waves cells deck plan} {
 }
 
 # TRACK DELAY
-# S1 and S2 open as the second PHI8B window ends, so the plate is read 50 ps before PHI8B
-# falls through VDDA/2. The delay is the plate's lag behind the ramping source of its line at
+# The plate is read 50 ps before PHI8B falls through VDDA/2 at the end of its second window,
+# before S1 and S2 open. The delay is the plate's lag behind the ramping source of its line at
 # that time, over the source's slope, so it includes what is left of the line's own kick.
 proc timing::track_figures {waves plan} {
     set figures [dict create]

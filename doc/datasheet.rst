@@ -30,10 +30,9 @@ Comparator k compares the input with taps k and 64 - k, so its threshold is
 (k - 32) x 12.5 mV. During autozero (CLK low) S3 and S4 put the taps on the plates
 P and Q, and S5 and S6 close each input gate onto its drain, so that C1 and C2
 store the pair offset. When CLK rises, S1 and S2 connect the plates to the input
-lines through switches bootstrapped from the lines. S1 and S2 open about 0.64 ns
-after the CLK rise at tt (0.98 ns at slow_cold), which is the sampling instant,
-and S7 then releases the cross-coupled pair to regenerate. The encoder registers
-the code on the next rising edge of CLK.
+lines through switches bootstrapped from the lines. S8 opens 0.09 to 0.22 ns
+before S1 and S2 open, and S7 opens 21 to 44 ps after them (comparator_timing,
+extracted slice). The encoder registers the code on the next rising edge of CLK.
 
 Pins
 ----
@@ -140,19 +139,22 @@ Timing
      - one clock: the sample taken after the CLK rise of period n is on D5 to D0
        after the CLK rise of period n + 1
    * - Sampling instant
-     - S1 and S2 open 0.64 ns after the CLK rise at tt, 0.98 ns at slow_cold,
-       0.97 ns at slow_hot and 0.45 ns at fast_cold (block runs of adc_model,
-       whole sign-off run on commit 260720c, extracted slice)
+     - taken 50 ps before PHI8B ends its window, 0.64 ns after the CLK rise at
+       tt, 0.98 ns at slow_cold, 0.97 ns at slow_hot and 0.45 ns at fast_cold
+       (block runs of adc_model, whole sign-off run on commit 260720c, extracted
+       slice); S1 and S2 open later
    * - Comparison window
      - a decision counts if it reaches the latch 1.82 ns (tt) to 1.96 ns
        (slow_cold) after PHI2XP rises (the same runs); the 3 mV decision takes
        1.82 ns at slow_cold (comparator_timing, the same run,
        extracted slice)
    * - Encoder inputs
-     - thermometer bits arrive at most 1.7 ns and at least 0.5 ns after the CLK rise
-       (the input delays of the encoder flow)
+     - the encoder flow assumes 0.5 to 1.7 ns after the CLK rise; at the slow
+       corners the thermometer arrives later, and the encoder's setup slack then
+       fails
    * - Encoder slack
-     - setup 0.309 ns, hold 0.591 ns, worst of the slow and fast Liberty corners
+     - setup 0.309 ns, hold 0.591 ns for that assumed arrival, worst of the slow
+       and fast Liberty corners
        with a 5 % derate, routed with no violation (encoder_flow, the same run,
        routed netlist)
 

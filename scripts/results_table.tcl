@@ -2,6 +2,11 @@ package require csv
 
 namespace eval results {
     variable corners {tt slow_cold slow_hot fast_cold}
+
+    # what a figure is, where its row's own words would mislead
+    variable notes {
+        reset_stability "net loop gain from the hold-state time constants with S1 and S2 open, not gmP and R7 of the devices"
+    }
 }
 
 # ROWS
@@ -115,14 +120,19 @@ proc results::limit {row} {
 }
 
 proc results::source {row} {
+    variable notes
     set bench [lindex [split [dict get $row figure] .] 0]
     switch -glob -- $bench {
-        adc_model {return model}
-        model_agreement {return "model and transistors"}
-        encoder_flow {return "routed encoder"}
-        encoder_* {return "encoder RTL"}
-        default {return "transistors, extracted slice"}
+        adc_model {set text model}
+        model_agreement {set text "model and transistors"}
+        encoder_flow {set text "routed encoder"}
+        encoder_* {set text "encoder RTL"}
+        default {set text "transistors, extracted slice"}
     }
+    if {[dict exists $notes [dict get $row name]]} {
+        append text "; [dict get $notes [dict get $row name]]"
+    }
+    return $text
 }
 
 # TABLE

@@ -34,7 +34,7 @@ The figures come from the whole sign-off run on commit 260720c. Each cell gives 
 | offset_sigma_open (stretch) | printed mV |  | 5.592 | 5.821 |  | transistors, extracted slice |
 | decision_time | <= 1.4 ns |  | 1.818 (-0.418) | 1.666 (-0.266) |  | transistors, extracted slice |
 | switch_order | >= 0 ps | 28.64 (+28.6) | 44.04 (+44) | 40.82 (+40.8) | 20.78 (+20.8) | transistors, extracted slice |
-| reset_stability | <= 1 | 0.8452 (+0.155) | 0.8792 (+0.121) | 0.9017 (+0.0983) | 0.8502 (+0.15) | transistors, extracted slice |
+| reset_stability | <= 1 | 0.8452 (+0.155) | 0.8792 (+0.121) | 0.9017 (+0.0983) | 0.8502 (+0.15) | transistors, extracted slice; net loop gain from the hold-state time constants with S1 and S2 open, not gmP and R7 of the devices |
 | model_dnl | <= 0.8 LSB | 0.4078 (+0.392); 0.3806 (+0.419) | 0.4954 (+0.305); 0.4819 (+0.318) | 0.4238 (+0.376); 0.42 (+0.38) | 0.4576 (+0.342); 0.4547 (+0.345) | model |
 | model_inl | <= 0.6 LSB | 0.4025 (+0.197); 0.3726 (+0.227) | 0.444 (+0.156); 0.4484 (+0.152) | 0.3694 (+0.231); 0.3759 (+0.224) | 0.4173 (+0.183); 0.3938 (+0.206) | model |
 | model_enob | >= 5.2 bit | 5.564 (+0.364); 5.628 (+0.428) | 4.913 (-0.287); 5.211 (+0.0105) | 5.036 (-0.164); 5.313 (+0.113) | 5.569 (+0.369); 5.63 (+0.43) | model |
