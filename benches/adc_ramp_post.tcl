@@ -39,6 +39,26 @@ foreach name {ramp_errors missing_codes nonmonotonic_steps bubbles code_mismatch
     puts "$name = [dict get $figures $name]"
 }
 
+# THERMOMETER TIMING
+# Crossings of half of VDDD at the encoder inputs and clock pin, counted from the
+# encoder clock's rise in the period of each sample
+if {[catch {
+    set edges [ramp_metrics::read_table [file join $folder thermometer_edges.txt]]
+    set time_column [ramp_metrics::column $table time]
+    set sample_times [lmap row [lrange [dict get $table rows] $warmup [expr {$warmup + $count - 1}]] {
+        lindex $row $time_column
+    }]
+    set timing [ramp_metrics::thermometer_timing $edges $sample_times]
+} message]} {
+    fail $message
+}
+puts "thermometer timing: [dict get $timing samples] of $count samples change a bit"
+puts [format "thermometer_arrival_ns = %.4f" [expr {1e9 * [dict get $timing arrival]}]]
+puts [format "thermometer_earliest_ns = %.4f" [expr {1e9 * [dict get $timing earliest]}]]
+puts [format "thermometer_after_clk_ns = %.4f" [expr {1e9 * [dict get $timing after_clock]}]]
+puts [format "encoder clock: rises %.4f to %.4f ns after CLK" [expr {1e9 * [dict get $timing clock_delay_min]}] \
+    [expr {1e9 * [dict get $timing clock_delay_max]}]]
+
 # ENCODER POWER
 # The deck runs the encoder in d_cosim, so VDDD carries only its input buffers. The
 # encoder's own power comes from OpenSTA on a netlist synthesised at the run's corner,

@@ -38,14 +38,33 @@ foreach {corner lib} $corners {
 file delete -force $work
 file mkdir $work
 
+# THERMOMETER ARRIVAL
+# The input delays are the limits to which the transistor ramps hold the thermometer.
+source [file join $root scripts results_table.tcl]
+if {[catch {results::read_rows [list [file join $root signoff flash_adc.toml]]} rows]} {
+    fail $rows
+}
+proc row_limit {rows name key} {
+    foreach row $rows {
+        if {[dict get $row name] eq $name} {
+            if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
+                fail "the row $name has no number for $key"
+            }
+            return [dict get $row $key]
+        }
+    }
+    fail "no row $name in signoff/flash_adc.toml"
+}
+set arrival_latest [row_limit $rows thermometer_arrival max]
+set arrival_earliest [row_limit $rows thermometer_earliest min]
+
 # CONSTRAINTS
-# The thermometer arrives after the comparators' decision, which may take 1.4 ns from the
-# rising edge at the slow corner, and after the latch and its buffer. It never comes before 0.5 ns.
-write_file [file join $work constraint.sdc] [string map [list @PERIOD@ $clock_period] {
+write_file [file join $work constraint.sdc] [string map [list @PERIOD@ $clock_period \
+        @LATEST@ $arrival_latest @EARLIEST@ $arrival_earliest] {
 current_design adc_encoder
 create_clock -name clk -period @PERIOD@ [get_ports clk]
-set_input_delay -max 1.7 -clock clk [get_ports therm*]
-set_input_delay -min 0.5 -clock clk [get_ports therm*]
+set_input_delay -max @LATEST@ -clock clk [get_ports therm*]
+set_input_delay -min @EARLIEST@ -clock clk [get_ports therm*]
 set_input_delay [expr {0.2 * @PERIOD@}] -clock clk [get_ports rst_n]
 set_output_delay [expr {0.2 * @PERIOD@}] -clock clk [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports therm*]
@@ -145,6 +164,7 @@ foreach {corner lib} $corners {
     }
 }
 
+puts "thermometer input delays: $arrival_earliest to $arrival_latest ns after the clock"
 puts "route_violations = $route_violations"
 puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$slacks(setup)]]
 puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$slacks(hold)]]

@@ -242,3 +242,107 @@ proc ramp_metrics::figures {samples} {
 proc ramp_metrics::thermometer_text {bits} {
     return [join [lreverse $bits] ""]
 }
+
+# THERMOMETER TIMING
+# Crossings of a column through half of VDDD, interpolated between time points, as
+# {time rising} pairs.
+proc ramp_metrics::crossings {table name} {
+    set time_column [column $table time]
+    set supply_column [column $table vddd]
+    set column [column $table $name]
+    set result {}
+    set previous {}
+    foreach row [dict get $table rows] {
+        set time [lindex $row $time_column]
+        set level [expr {[lindex $row $column] - 0.5 * [lindex $row $supply_column]}]
+        if {$previous ne ""} {
+            lassign $previous previous_time previous_level
+            if {$time <= $previous_time} {
+                error "time does not increase at $time"
+            }
+            if {($previous_level < 0) != ($level < 0)} {
+                set fraction [expr {$previous_level / ($previous_level - $level)}]
+                lappend result [list [expr {$previous_time + $fraction * ($time - $previous_time)}] \
+                    [expr {$level > $previous_level}]]
+            }
+        }
+        set previous [list $time $level]
+    }
+    return $result
+}
+
+proc ramp_metrics::rising {crossings} {
+    set times {}
+    foreach crossing $crossings {
+        lassign $crossing time rising
+        if {$rising} {
+            lappend times $time
+        }
+    }
+    return $times
+}
+
+# Each sample is read at its time in sample_times, and was compared after the last CLK
+# rise before it. It is registered at the encoder clock's rise one period later, so its
+# window runs from the encoder clock's first rise at or after that CLK rise to the next
+# one, and every thermometer crossing inside it belongs to the sample. A crossing before
+# the encoder clock in its period thus counts as a very late one of the sample before.
+proc ramp_metrics::thermometer_timing {table sample_times} {
+    variable comparators
+    set clock [rising [crossings $table clk]]
+    set encoder_clock [rising [crossings $table encoder_clock]]
+    set transitions {}
+    for {set n 0} {$n < $comparators} {incr n} {
+        foreach crossing [crossings $table t$n] {
+            lappend transitions [lindex $crossing 0]
+        }
+    }
+    set transitions [lsort -real $transitions]
+
+    set latest {}
+    set earliest {}
+    set after_clock {}
+    set delays {}
+    foreach time $sample_times {
+        set index [lsearch -real -sorted -bisect $clock $time]
+        if {$index < 0 || $index + 1 >= [llength $clock]} {
+            error "no CLK rise before and after the sample read at $time"
+        }
+        set rise [lindex $clock $index]
+        set next_rise [lindex $clock [expr {$index + 1}]]
+        set index [lsearch -real -sorted -bisect $encoder_clock $rise]
+        if {$index < 0 || [lindex $encoder_clock $index] < $rise} {
+            incr index
+        }
+        set start [lindex $encoder_clock $index]
+        set stop [lindex $encoder_clock [expr {$index + 1}]]
+        if {$start eq "" || $start >= $next_rise} {
+            error "the encoder clock does not rise between the CLK rises at $rise and $next_rise"
+        }
+        if {$stop eq ""} {
+            error "the encoder clock does not rise again after $start"
+        }
+        lappend delays [expr {$start - $rise}]
+        set inside {}
+        foreach transition $transitions {
+            if {$transition >= $start && $transition < $stop} {
+                lappend inside $transition
+            }
+        }
+        if {[llength $inside]} {
+            lappend latest [expr {[lindex $inside end] - $start}]
+            lappend earliest [expr {[lindex $inside 0] - $start}]
+            lappend after_clock [expr {[lindex $inside end] - $rise}]
+        }
+    }
+    if {![llength $latest]} {
+        error "no thermometer bit changes in the [llength $sample_times] counted periods"
+    }
+    return [dict create \
+        arrival [tcl::mathfunc::max {*}$latest] \
+        earliest [tcl::mathfunc::min {*}$earliest] \
+        after_clock [tcl::mathfunc::max {*}$after_clock] \
+        clock_delay_min [tcl::mathfunc::min {*}$delays] \
+        clock_delay_max [tcl::mathfunc::max {*}$delays] \
+        samples [llength $latest]]
+}

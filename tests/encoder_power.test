@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts ramp_metrics.tcl]
 source [file join $root scripts encoder_power.tcl]
+source [file join $root tests edge_table.tcl]
 set scratch [makeDirectory encoder_power_[pid]]
 set source [file join $root rtl adc_encoder.sv]
 
@@ -231,6 +232,7 @@ test sta-bad-netlist {a netlist that does not link fails} -body {
 proc run_post {{tools ""} {process tt} {log ramp_run.log}} {
     set folder [makeDirectory post_[pid]_[incr ::files]]
     file copy -force [file join $::cases ramp_ideal.dat] [file join $folder ramp_data.txt]
+    write_table [post_edges] [file join $folder thermometer_edges.txt]
     if {$log ne ""} {
         file copy -force [file join $::cases $log] [file join $folder run.log]
     }

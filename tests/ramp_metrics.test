@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts ramp_metrics.tcl]
+source [file join $root tests edge_table.tcl]
 
 proc case_codes {name} {
     set channel [open [file join $::cases $name] r]
@@ -33,12 +34,23 @@ proc case_figures {name} {
     return $figures
 }
 
-# Runs the post on a copy of a case and the deck log in a fresh folder at the
-# typical corner, and returns its exit status and output.
-proc run_post {name} {
+# Runs the post on a copy of a case, the edge table of post_edges and the deck log in a
+# fresh folder at the typical corner, and returns its exit status and output.
+proc run_post {name {edges written}} {
     set folder [makeDirectory post_[pid]_[incr ::run_count]]
     if {$name ne ""} {
         file copy -force [file join $::cases $name] [file join $folder ramp_data.txt]
+    }
+    set path [file join $folder thermometer_edges.txt]
+    switch -- $edges {
+        written {
+            write_table [post_edges] $path
+        }
+        garbled {
+            set table [post_edges]
+            dict set table rows [lreplace [dict get $table rows] 40 40 [lreplace [lindex [dict get $table rows] 40] 8 8 0.1x]]
+            write_table $table $path
+        }
     }
     file copy -force [file join $::cases ramp_run.log] [file join $folder run.log]
     set ::env(SIGNOFF_DIR) $folder
@@ -48,6 +60,23 @@ proc run_post {name} {
         exec [info nameofexecutable] [file join $::root benches adc_ramp_post.tcl] 2>@1
     } output]
     return [list $status $output $folder]
+}
+
+# Samples read 0.875 ns after their CLK rise, as the deck's rows are
+proc sample_times {warmup count} {
+    set times {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {($warmup + $k + 1.375) * 1e-9}]
+    }
+    return $times
+}
+
+# Figures in ns, rounded to the picosecond
+proc timing_ns {table warmup count} {
+    set timing [ramp_metrics::thermometer_timing $table [sample_times $warmup $count]]
+    dict map {name value} $timing {
+        expr {$name eq "samples" ? $value : round($value * 1e12) / 1e3}
+    }
 }
 
 set run_count 0
@@ -218,6 +247,65 @@ test bad-time {rows out of order fail} -body {
     case_figures ramp_time_backwards.dat
 } -returnCodes error -match glob -result {time does not increase at *}
 
+# THERMOMETER TIMING
+# Sample k (warm-up 2) is compared after the CLK rise at k + 2.5 ns, and with a delay of
+# 0.3 ns its window starts at k + 2.8 ns.
+
+test timing-known {latest and earliest transition after the encoder clock} -body {
+    timing_ns [edge_table 12 0.3e-9 {{5 4.22e-9 1} {6 6.41e-9 1}}] 2 8
+} -result {arrival 0.61 earliest 0.42 after_clock 0.91 clock_delay_min 0.3 clock_delay_max 0.3 samples 2}
+
+test timing-order {the same figures with the later transition first} -body {
+    timing_ns [edge_table 12 0.3e-9 {{5 4.41e-9 1} {6 6.22e-9 1}}] 2 8
+} -result {arrival 0.61 earliest 0.42 after_clock 0.91 clock_delay_min 0.3 clock_delay_max 0.3 samples 2}
+
+test timing-falling {a falling bit counts as a rising one} -body {
+    timing_ns [edge_table 12 0.3e-9 {{5 4.22e-9 0} {6 6.41e-9 0}}] 2 8
+} -result {arrival 0.61 earliest 0.42 after_clock 0.91 clock_delay_min 0.3 clock_delay_max 0.3 samples 2}
+
+test timing-one-sample {two bits of one sample, the later first in the columns} -body {
+    timing_ns [edge_table 12 0.3e-9 {{9 4.25e-9 1} {8 4.05e-9 1}}] 2 8
+} -result {arrival 0.45 earliest 0.25 after_clock 0.75 clock_delay_min 0.3 clock_delay_max 0.3 samples 1}
+
+test timing-same-clock {the encoder on CLK itself} -body {
+    timing_ns [edge_table 12 0 {{5 5.72e-9 1}}] 2 8
+} -result {arrival 0.22 earliest 0.22 after_clock 0.22 clock_delay_min 0.0 clock_delay_max 0.0 samples 1}
+
+test timing-before-clock {a change before the encoder clock belongs to the sample before} -body {
+    timing_ns [edge_table 12 0.3e-9 {{5 6.6e-9 1}}] 2 8
+} -result {arrival 0.8 earliest 0.8 after_clock 1.1 clock_delay_min 0.3 clock_delay_max 0.3 samples 1}
+
+test timing-uncounted {changes in the warm-up and after the last counted period are left out} -body {
+    timing_ns [edge_table 12 0.3e-9 {{5 1.9e-9 1} {6 6.22e-9 1} {7 11.0e-9 1}}] 2 8
+} -result {arrival 0.42 earliest 0.42 after_clock 0.72 clock_delay_min 0.3 clock_delay_max 0.3 samples 1}
+
+test timing-quiet {a run where no bit changes fails} -body {
+    ramp_metrics::thermometer_timing [edge_table 12 0.3e-9 {}] [sample_times 2 8]
+} -returnCodes error -result {no thermometer bit changes in the 8 counted periods}
+
+test timing-short {a run shorter than the counted periods fails} -body {
+    ramp_metrics::thermometer_timing [edge_table 8 0.3e-9 {{5 5.72e-9 1}}] [sample_times 2 8]
+} -returnCodes error -match glob -result {no CLK rise before and after the sample read at 8.375e-9*}
+
+test timing-no-encoder-clock {an encoder clock that never rises fails} -body {
+    set table [edge_table 12 0.3e-9 {{5 5.72e-9 1}}]
+    dict set table rows [lmap row [dict get $table rows] {lreplace $row 3 3 0.0}]
+    ramp_metrics::thermometer_timing $table [sample_times 2 8]
+} -returnCodes error -match glob -result {the encoder clock does not rise between the CLK rises at *}
+
+test timing-missing-clock {a table without the encoder clock fails} -body {
+    set table [edge_table 12 0.3e-9 {{5 5.72e-9 1}}]
+    dict set table names [lreplace [dict get $table names] 3 3 v(other)]
+    ramp_metrics::thermometer_timing $table [sample_times 2 8]
+} -returnCodes error -result {column encoder_clock is missing}
+
+test timing-missing-bit {a table without one comparator fails} -body {
+    set table [edge_table 12 0.3e-9 {{5 5.72e-9 1}}]
+    dict set table names [lreplace [dict get $table names] 50 50 v(other)]
+    ramp_metrics::thermometer_timing $table [sample_times 2 8]
+} -returnCodes error -result {column t46 is missing}
+
+
 # POST
 
 test post-ideal {the post prints every ramp figure and writes the codes} -body {
@@ -228,7 +316,7 @@ test post-ideal {the post prints every ramp figure and writes the codes} -body {
     set written [llength [split [string trim [read $channel]] \n]]
     close $channel
     list $status $lines $written
-} -result {0 {{ramp_errors = 0} {missing_codes = 0} {nonmonotonic_steps = 0} {bubbles = 0} {code_mismatches = 0} {largest_code_step = 1}} 129}
+} -result {0 {{ramp_errors = 0} {missing_codes = 0} {nonmonotonic_steps = 0} {bubbles = 0} {code_mismatches = 0} {largest_code_step = 1} {thermometer_arrival_ns = 0.4166} {thermometer_earliest_ns = 0.4166} {thermometer_after_clk_ns = 0.4166}} 129}
 
 test post-faults {the post sums the faults} -body {
     lassign [run_post ramp_faults.dat] status output
@@ -238,6 +326,16 @@ test post-faults {the post sums the faults} -body {
 test post-missing {the post fails without its data} -body {
     lassign [run_post ""] status output
     list $status [string match {*cannot read*} $output]
+} -result {1 1}
+
+test post-edges-missing {the post fails without its edge table} -body {
+    lassign [run_post ramp_ideal.dat none] status output
+    list $status [string match {*cannot read*thermometer_edges.txt*} $output]
+} -result {1 1}
+
+test post-edges-garbled {the post fails on a garbled edge table} -body {
+    lassign [run_post ramp_ideal.dat garbled] status output
+    list $status [string match {*not a number: 0.1x*} $output]
 } -result {1 1}
 
 test post-garbled {the post fails on garbled data} -body {
