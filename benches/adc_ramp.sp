@@ -53,7 +53,7 @@ XADC VINP VINN VREFP VREFN CLK RST_N D5 D4 D3 D2 D1 D0 VDDA 0 VDDD 0 flash_adc
 .csparam reference_top={vrefp}
 .csparam reference_bottom={vrefn}
 
-.save v(clk) v(vddd) v(xadc.t0) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6)
+.save v(clk) v(xadc.eclk) v(vddd) v(xadc.t0) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6)
 + v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14)
 + v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22)
 + v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30)
@@ -98,7 +98,7 @@ set wr_vecnames
 
 * THERMOMETER TIMING FOR THE POST
 * Every time point of the run, so that each crossing lies between two written points
-let encoder_clock = v(clk)
+let encoder_clock = v(xadc.eclk)
 wrdata thermometer_edges.txt v(vddd) v(clk) encoder_clock v(xadc.t0) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31) v(xadc.t32) v(xadc.t33) v(xadc.t34) v(xadc.t35) v(xadc.t36) v(xadc.t37) v(xadc.t38) v(xadc.t39) v(xadc.t40) v(xadc.t41) v(xadc.t42) v(xadc.t43) v(xadc.t44) v(xadc.t45) v(xadc.t46) v(xadc.t47) v(xadc.t48) v(xadc.t49) v(xadc.t50) v(xadc.t51) v(xadc.t52) v(xadc.t53) v(xadc.t54) v(xadc.t55) v(xadc.t56) v(xadc.t57) v(xadc.t58) v(xadc.t59) v(xadc.t60) v(xadc.t61) v(xadc.t62)
 
 * SAMPLED LEVELS FOR THE POST

@@ -58,6 +58,7 @@ puts [format "thermometer_earliest_ns = %.4f" [expr {1e9 * [dict get $timing ear
 puts [format "thermometer_after_clk_ns = %.4f" [expr {1e9 * [dict get $timing after_clock]}]]
 puts [format "encoder clock: rises %.4f to %.4f ns after CLK" [expr {1e9 * [dict get $timing clock_delay_min]}] \
     [expr {1e9 * [dict get $timing clock_delay_max]}]]
+puts [format "encoder_clock_delay_ns = %.4f" [expr {1e9 * [dict get $timing clock_delay_max]}]]
 
 # ENCODER POWER
 # The deck runs the encoder in d_cosim, so VDDD carries only its input buffers. The

@@ -38,8 +38,9 @@ foreach {corner lib} $corners {
 file delete -force $work
 file mkdir $work
 
-# THERMOMETER ARRIVAL
-# The input delays are the limits to which the transistor ramps hold the thermometer.
+# ENCODER CLOCK AND THERMOMETER ARRIVAL
+# The delays are the limits to which the transistor ramps hold the thermometer and the
+# encoder clock, which follows the CLK rise when S7 opens.
 source [file join $root scripts results_table.tcl]
 if {[catch {results::read_rows [list [file join $root signoff flash_adc.toml]]} rows]} {
     fail $rows
@@ -57,17 +58,21 @@ proc row_limit {rows name key} {
 }
 set arrival_latest [row_limit $rows thermometer_arrival max]
 set arrival_earliest [row_limit $rows thermometer_earliest min]
+set clock_delay [row_limit $rows encoder_clock_delay max]
 
 # CONSTRAINTS
+# D5 to D0 are taken by the next CLK rise, which comes up to clock_delay before the
+# encoder clock's next rise, so that delay adds to the outputs' budget of a fifth of a period.
 write_file [file join $work constraint.sdc] [string map [list @PERIOD@ $clock_period \
-        @LATEST@ $arrival_latest @EARLIEST@ $arrival_earliest] {
+        @LATEST@ $arrival_latest @EARLIEST@ $arrival_earliest @CLOCK_DELAY@ $clock_delay] {
 current_design adc_encoder
 create_clock -name clk -period @PERIOD@ [get_ports clk]
 set_input_delay -max @LATEST@ -clock clk [get_ports therm*]
 set_input_delay -min @EARLIEST@ -clock clk [get_ports therm*]
 set_input_delay [expr {0.2 * @PERIOD@}] -clock clk [get_ports rst_n]
-set_output_delay [expr {0.2 * @PERIOD@}] -clock clk [all_outputs]
+set_output_delay [expr {0.2 * @PERIOD@ + @CLOCK_DELAY@}] -clock clk [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports therm*]
+set_driving_cell -lib_cell sg13g2_inv_2 -pin Y [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 }]
@@ -164,7 +169,8 @@ foreach {corner lib} $corners {
     }
 }
 
-puts "thermometer input delays: $arrival_earliest to $arrival_latest ns after the clock"
+puts "thermometer input delays: $arrival_earliest to $arrival_latest ns after the encoder clock,\
+    which follows CLK by up to $clock_delay ns"
 puts "route_violations = $route_violations"
 puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$slacks(setup)]]
 puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$slacks(hold)]]

@@ -24,7 +24,7 @@ Block diagram
    VREFP --> bias_gen --VBN-----> N1..N4, rppd segment                                         equations,
    CLK, VINP, VINN --> clock_gen --> PHI1X (boosted), PHI2XP, PHI2XN (bootstrapped),            register
                                      PHI1B, PHI2B, PHI7B, PHI8B
-     +--------------------------------------------------------------------------------------> CLK
+                                            +--PHI7B--> kit inverter --ECLK-----------------> clk
 
 Comparator k compares the input with taps k and 64 - k, so its threshold is
 (k - 32) x 12.5 mV. During autozero (CLK low) S3 and S4 put the taps on the plates
@@ -32,7 +32,8 @@ P and Q, and S5 and S6 close each input gate onto its drain, so that C1 and C2
 store the pair offset. When CLK rises, S1 and S2 connect the plates to the input
 lines through switches bootstrapped from the lines. S8 opens 0.09 to 0.22 ns
 before S1 and S2 open, and S7 opens 21 to 44 ps after them (comparator_timing,
-extracted slice). The encoder registers the code on the next rising edge of CLK.
+extracted slice). The encoder registers the code on ECLK, PHI7B inverted, which
+rises when S7 opens in the next period.
 
 Pins
 ----

@@ -197,6 +197,25 @@ Full-converter transient far over its CPU budget
    array at transistor level. Fewer devices would need the fingers of M1 to M5
    as one device each in the extraction, or dummies that are not devices.
 
+Encoder register ahead of the thermometer
+   The encoder flow took the thermometer at most 1.7 ns after the CLK rise,
+   from the 1.4 ns decision row. That row counts from PHI2XP, which rises about
+   0.5 ns after CLK at the slow corners, it is missed there, and the final
+   latch, the SR latch and the kit buffer come after it. The transistor ramp hid
+   the gap, because its encoder runs in d_cosim with a 5 ps delay. Once adc_ramp
+   timed the encoder inputs, the last thermometer transition came 2.76 ns after
+   the CLK rise at slow_cold, and with that arrival the encoder's setup slack was
+   -0.76 ns (encoder_flow), so the register at the next CLK rise could take a
+   code from a thermometer still settling. The path from the encoder inputs to
+   the register takes 1.35 ns at the slow Liberty corner, so no encoder mapping
+   would close it. The register now takes the code on ECLK, PHI7B inverted by a
+   kit inverter, which rises when S7 opens in the next period, 0.64 ns (fast_cold)
+   to 1.38 ns (slow_cold) after the CLK rise. The thermometer settles at most
+   1.29 ns after ECLK, and the next decision cannot reach the latches before the
+   final latches fire, after S7 opens (adc_ramp at each corner, extracted slice).
+   PHI2XP would have moved the register by only 0.5 ns at the slow corners, and
+   PHI8B has two windows a period, so neither was used.
+
 Thermometer port of the co-simulation
    The Icarus shim of d_cosim carries at most 32 bits a port, so one 65-bit input
    vector arrived garbled. The wrapper takes the control pair and the thermometer

@@ -238,3 +238,9 @@ run. Ramp figures come from the whole sign-off run named in README.md.
      - minor
      - R7, an rppd ahead of C7, delays PHI7B.
      - comparator_timing switch_order: 21 to 44 ps; crossings 6 to 44 ps.
+   * - R19
+     - The encoder flow assumed the thermometer 1.7 ns after CLK; at slow_cold
+       it settled 2.76 ns after.
+     - serious
+     - Register on ECLK, PHI7B inverted, as S7 opens in the next period.
+     - adc_ramp thermometer rows met at every corner; encoder setup slack 0.36 ns.

@@ -8,8 +8,14 @@ XARRAY VINP VINN VREFP VREFN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN T0 
 + T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59
 + T60 T61 T62 VDDA VSSA VDDD VSSD adc_array
 
+* ENCODER CLOCK
+* The register takes each code when S7 opens for the next sample. The thermometer has
+* settled by then at every corner, and the next one cannot change before the final
+* latches fire, after S7 opens.
+XECLK ECLK PHI7B VDDD VSSD sg13g2_inv_2
+
 * ENCODER INPUT LOAD
-* Three majority gates and their wire on each comparator line, six flip-flop clocks on CLK
+* Three majority gates and their wire on each comparator line, six flip-flop clocks on ECLK
 XCT0 T0 VSSD cparasitic C=10f
 XCT1 T1 VSSD cparasitic C=10f
 XCT2 T2 VSSD cparasitic C=10f
@@ -73,11 +79,11 @@ XCT59 T59 VSSD cparasitic C=10f
 XCT60 T60 VSSD cparasitic C=10f
 XCT61 T61 VSSD cparasitic C=10f
 XCT62 T62 VSSD cparasitic C=10f
-XCCLK CLK VSSD cparasitic C=10f
+XCECLK ECLK VSSD cparasitic C=10f
 
 * ENCODER
 * The bridges are referred to ground, where VSSD sits in every bench.
-AIN [CLK RST_N T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42
+AIN [ECLK RST_N T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42
 + T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18
 + T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0]
 + [clk_d rst_n_d t62_d t61_d t60_d t59_d t58_d t57_d t56_d t55_d t54_d t53_d t52_d t51_d t50_d t49_d

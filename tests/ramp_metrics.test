@@ -316,7 +316,7 @@ test post-ideal {the post prints every ramp figure and writes the codes} -body {
     set written [llength [split [string trim [read $channel]] \n]]
     close $channel
     list $status $lines $written
-} -result {0 {{ramp_errors = 0} {missing_codes = 0} {nonmonotonic_steps = 0} {bubbles = 0} {code_mismatches = 0} {largest_code_step = 1} {thermometer_arrival_ns = 0.4166} {thermometer_earliest_ns = 0.4166} {thermometer_after_clk_ns = 0.4166}} 129}
+} -result {0 {{ramp_errors = 0} {missing_codes = 0} {nonmonotonic_steps = 0} {bubbles = 0} {code_mismatches = 0} {largest_code_step = 1} {thermometer_arrival_ns = 0.4166} {thermometer_earliest_ns = 0.4166} {thermometer_after_clk_ns = 0.4166} {encoder_clock_delay_ns = 0.0000}} 129}
 
 test post-faults {the post sums the faults} -body {
     lassign [run_post ramp_faults.dat] status output

@@ -11,10 +11,10 @@ smidge-flash is a 6-bit, 300 MS/s flash ADC hard macro for the read channel of a
  VREFP --> bias_gen --VBN-----> N1..N4, rppd segment                                             equations,
  CLK, VINP, VINN --> clock_gen --> PHI1X (boosted), PHI2XP, PHI2XN (bootstrapped), PHI1B,        register
                                    PHI2B, PHI7B, PHI8B
-   +---------------------------------------------------------------------------------------------> CLK
+                                          +--PHI7B--> kit inverter --ECLK----------------------------> clk
 ```
 
-Comparator k compares the input with taps k and 64-k of the string, so its threshold is (k - 32) x 12.5 mV. All its switches are NMOS. During autozero (CLK low) S3 and S4 put the taps on the capacitor plates P and Q, S5 and S6 close each NMOS gate onto its drain, and S7 loads X and Y, so C1 and C2 store the pair offset. Their gates sit on PHI1X, which clock_gen boosts to about 1.45 VDDA. At the start of autozero, S9A and S9B pull X and Y to VSSA and S8 shorts them, so no trace of the last decision reaches the gates, and S8 is open for the rest of autozero. When CLK rises, S3 to S6 open and S1 and S2 connect P and Q to the input lines. Their gates are bootstrapped from VINP and VINN, so their on-resistance hardly depends on the input level. S8 holds X-Y at zero while the lines settle and opens 0.09 to 0.22 ns before S1 and S2 open. S7 opens 21 to 44 ps after S1 and S2 (comparator_timing, extracted slice), so the pair regenerates from the charge held on the floating plates. The static latch holds the decision through the next autozero, and the encoder registers the code on the next rising edge of CLK. The slice's tail M5 mirrors a reference current that bias_gen takes from VREFP.
+Comparator k compares the input with taps k and 64-k of the string, so its threshold is (k - 32) x 12.5 mV. All its switches are NMOS. During autozero (CLK low) S3 and S4 put the taps on the capacitor plates P and Q, S5 and S6 close each NMOS gate onto its drain, and S7 loads X and Y, so C1 and C2 store the pair offset. Their gates sit on PHI1X, which clock_gen boosts to about 1.45 VDDA. At the start of autozero, S9A and S9B pull X and Y to VSSA and S8 shorts them, so no trace of the last decision reaches the gates, and S8 is open for the rest of autozero. When CLK rises, S3 to S6 open and S1 and S2 connect P and Q to the input lines. Their gates are bootstrapped from VINP and VINN, so their on-resistance hardly depends on the input level. S8 holds X-Y at zero while the lines settle and opens 0.09 to 0.22 ns before S1 and S2 open. S7 opens 21 to 44 ps after S1 and S2 (comparator_timing, extracted slice), so the pair regenerates from the charge held on the floating plates. The static latch holds the decision through the next autozero. The encoder registers the code on ECLK, PHI7B inverted by a kit inverter, which rises when S7 opens in the next period, so the thermometer has settled by then at every corner and the code still comes one clock after its sample. The slice's tail M5 mirrors a reference current that bias_gen takes from VREFP.
 
 ## Results
 
