@@ -97,7 +97,7 @@ Operating conditions
 Results
 -------
 
-Every row of the specification at every corner where it runs, from the whole sign-off run on commit 260720c.
+Every row of the specification at every corner where it runs, from the whole sign-off run on commit f3a6e5c.
 Each cell gives the figure and, in brackets, its margin to the limit (negative
 where the row is missed). The transistor rows simulate the extracted slice
 (capacitance only) with the other cells from their schematics. The rows that
@@ -108,7 +108,7 @@ are not met stand in signoff/pending with their reasons.
 Power
 -----
 
-Power at tt and 300 MS/s from the ramp of adc_ramp (the whole sign-off run on commit 260720c). The encoder's part
+Power at tt and 300 MS/s from the ramp of adc_ramp (the whole sign-off run on commit f3a6e5c). The encoder's part
 comes from OpenSTA on its netlist synthesized at the corner, with the activity of the
 same run's thermometer code.
 
@@ -118,15 +118,15 @@ same run's thermometer code.
    * - Part
      - Power (mW)
    * - VDDA (string, comparators, latches, clock generator)
-     - 19.0622
+     - 18.9951
    * - References VREFP and VREFN
-     - 0.2967
-   * - VDDD input buffers of the encoder
-     - 0.0026
+     - 0.2900
+   * - VDDD input buffers and clock inverter of the encoder
+     - 0.0083
    * - Encoder (OpenSTA)
      - 0.1148
    * - Total (row at 20 mW)
-     - 19.4763
+     - 19.4082
 
 Timing
 ------
@@ -138,11 +138,15 @@ Timing
      - Value
    * - Latency
      - one clock: the sample taken after the CLK rise of period n is on D5 to D0
-       after the CLK rise of period n + 1
+       from the rise of ECLK in period n + 1 to its rise in period n + 2
+   * - Encoder clock
+     - ECLK rises when S7 opens, 0.90 ns after the CLK rise at tt, 1.38 ns at
+       slow_cold, 1.36 ns at slow_hot and 0.64 ns at fast_cold (adc_ramp, whole
+       sign-off run on commit f3a6e5c, extracted slice)
    * - Sampling instant
      - taken 50 ps before PHI8B ends its window, 0.64 ns after the CLK rise at
        tt, 0.98 ns at slow_cold, 0.97 ns at slow_hot and 0.45 ns at fast_cold
-       (block runs of adc_model, whole sign-off run on commit 260720c, extracted
+       (block runs of adc_model, whole sign-off run on commit f3a6e5c, extracted
        slice); S1 and S2 open later
    * - Comparison window
      - a decision counts if it reaches the latch 1.82 ns (tt) to 1.96 ns
@@ -150,14 +154,15 @@ Timing
        1.82 ns at slow_cold (comparator_timing, the same run,
        extracted slice)
    * - Encoder inputs
-     - the encoder flow assumes 0.5 to 1.7 ns after the CLK rise; at the slow
-       corners the thermometer arrives later, and the encoder's setup slack then
-       fails
+     - over the ramp the thermometer settles at most 1.26 ns after ECLK at tt,
+       1.29 ns at slow_cold, 1.26 ns at slow_hot and 0.92 ns at fast_cold, and its
+       earliest change comes 0.46 ns after ECLK (fast_cold) (adc_ramp, the same
+       run); the encoder flow takes it at 0.1 to 1.5 ns after ECLK
    * - Encoder slack
-     - setup 0.309 ns, hold 0.591 ns for that assumed arrival, worst of the slow
-       and fast Liberty corners
-       with a 5 % derate, routed with no violation (encoder_flow, the same run,
-       routed netlist)
+     - setup 0.364 ns, hold 0.174 ns, worst of the slow and fast Liberty corners
+       with a 5 % derate, with D5 to D0 due a fifth of a period before the next
+       CLK rise and ECLK up to 1.5 ns after CLK, routed with no violation
+       (encoder_flow, the same run, routed netlist)
 
 Real-number model
 -----------------
@@ -187,7 +192,7 @@ without mismatch on commit aac4c0b's decks, extracted slice). The static part is
 gain loss, which the model takes from the edge errors.
 
 The block runs give these parameters (sample 1 of each corner, extracted
-slice, whole sign-off run on commit 260720c):
+slice, whole sign-off run on commit f3a6e5c):
 
 .. list-table::
    :header-rows: 1

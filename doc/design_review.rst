@@ -60,7 +60,7 @@ Findings of the first review
      - The model takes the gain loss from the edge errors of a slice on a line
        loaded as by the other 62 slices, and model_agreement runs it with noise
        and random offsets off.
-     - model_agreement at tt (whole run on commit 260720c): 9 of 128 samples
+     - model_agreement at tt (whole run on commit f3a6e5c): 6 of 128 samples
        differ, each by one code (row at 4 samples open, row at one code met).
        The block runs take the edges from the edge slices' decisions: +42.6 and
        -43.8 mV, against +41.0 and -44.8 mV from the bisection of
@@ -70,7 +70,7 @@ Findings of the first review
      - serious
      - 10 CPU minutes per full-converter transient, only needed nodes saved,
        adc_ramp at 20 minutes, faults on short benches.
-     - First whole sign-off run on 8 cores: adc_ramp 68 to 77 minutes a run on one core each (budget 10), comparator_offset about 1 minute a sample, comparator_timing 2 to 3 minutes a corner, comparator_reset 9 s. The run took 80 minutes on 8 cores and about 7.6 CPU hours, so on 2 cores it would exceed the 120-minute CI limit. Whole run on commit 260720c: 47 minutes on 8 cores and 212 CPU minutes, of which the six full-converter ramps take 131 (20 to 23 each) and the 80 offset samples 22; on 2 cores it would need at least 106 minutes, not well inside the 120-minute CI limit; open.
+     - First whole sign-off run on 8 cores: adc_ramp 68 to 77 minutes a run on one core each (budget 10), comparator_offset about 1 minute a sample, comparator_timing 2 to 3 minutes a corner, comparator_reset 9 s. The run took 80 minutes on 8 cores and about 7.6 CPU hours, so on 2 cores it would exceed the 120-minute CI limit. Whole run on commit f3a6e5c: 45 minutes on 8 cores and 195 CPU minutes, of which the six full-converter ramps take 134 (21 to 24 each) and the 80 offset samples 25; on 2 cores it would need at least 98 minutes, not well inside the 120-minute CI limit; open.
    * - M1
      - Buffers switching near VDDA/2 assert set and reset together when S7 closes.
      - minor
@@ -96,8 +96,9 @@ Findings of the first review
      - Add the encoder's power from OpenSTA with the run's activity.
      - adc_ramp at tt: the post synthesizes the encoder at the corner and runs
        OpenSTA with the run's thermometer activity. In the whole run on
-       commit 260720c it gives 0.115 mW for the encoder and 19.48 mW in all
-       (VDDA 19.06, references 0.30, VDDD buffers 0.003); row at 20 mW met.
+       commit f3a6e5c it gives 0.115 mW for the encoder and 19.41 mW in all
+       (VDDA 19.00, references 0.29, VDDD buffers and clock inverter 0.008);
+       row at 20 mW met.
    * - M5
      - offset_open_mv could not be measured as written because the gates float.
      - minor
@@ -178,8 +179,8 @@ run. Ramp figures come from the whole sign-off run named in README.md.
        12 periods at tt (every thermometer level within 25 µV, every output bit
        equal), NMOS-only switches.
      - adc_ramp took about 57 CPU minutes a run on the extracted slice in the
-       whole run on commit 598f19a, and 20 to 23 minutes at xtrtol 14 in the
-       whole run on commit 260720c, against the 20-minute budget; open. The
+       whole run on commit 598f19a, and 21 to 24 minutes at xtrtol 14 in the
+       whole run on commit f3a6e5c, against the 20-minute budget; open. The
        extraction holds about 3,650 PSP devices, each about 12 µs a Newton
        iteration, and the ramp takes about 430 iterations a period (design
        notes, Converter).
@@ -188,8 +189,8 @@ run. Ramp figures come from the whole sign-off run named in README.md.
      - serious
      - NMOS-only switches halve the switched gate load; tail mirror at about
        110 µA at tt.
-     - adc_ramp power_mw at tt (whole run on commit 260720c, extracted slice):
-       19.36 mW without the encoder, 19.48 mW with the encoder's 0.115 mW
+     - adc_ramp power_mw at tt (whole run on commit f3a6e5c, extracted slice):
+       19.29 mW without the encoder, 19.41 mW with the encoder's 0.115 mW
        from OpenSTA (row at 20 mW met, over the plan's 17 mW).
    * - R13
      - The S5 and S6 dummies on a 1.5 VDDA line would see 1.69 V at fast_cold.
