@@ -11,7 +11,8 @@ XARRAY VINP VINN VREFP VREFN PHI1X PHI1B PHI2XP PHI2XN PHI2B PHI7B PHI8B VBN T0 
 * ENCODER CLOCK
 * The register takes each code when S7 opens for the next sample. The thermometer has
 * settled by then at every corner, and the next one cannot change before the final
-* latches fire, after S7 opens.
+* latches fire, after S7 opens. Drive 2 gives the clock tree's root a sharp edge and
+* adds only one small gate to the 63 S7 gates on PHI7B.
 XECLK ECLK PHI7B VDDD VSSD sg13g2_inv_2
 
 * ENCODER INPUT LOAD
